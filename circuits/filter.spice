@@ -1,0 +1,10 @@
+* second-order butterworth gm-c low-pass
+.subckt filter inp inn outp outn ib1 ib2 ib3 ib4 vcm cmo1 cmi1 cmo2 cmi2 en enb vbn avdd vss
+
+* first integrator: input and negated output
+xint1 inp inn outn outp v1p v1n ib1 ib2 vcm cmo1 cmi1 en enb vbn avdd vss integrator
+xextra v1p v1n vbn avdd vss cap_extra
+
+* second integrator: first output, and its own negated output for damping
+xint2 v1p v1n outn outp outp outn ib3 ib4 vcm cmo2 cmi2 en enb vbn avdd vss integrator
+.ends
