@@ -1,0 +1,95 @@
+cmfb loop stability by tian's probe in place, and output common-mode error
+
+* supplies and reference
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvref vrefs 0 2.0
+xrref vrefs vref 0 rppd w=2u l=0.8u b=0
+
+* enabled, replica held in reset, trial code from the bench
+ven en 0 {dvdd}
+vreset reset 0 {dvdd}
+vstrobe strobe 0 0
+vc4 code4 0 {dvdd}
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+
+* input at vcm through the source resistance
+xrsp vcm inp 0 rppd w=1u l=3.5u b=0
+xrsn vcm inn 0 rppd w=1u l=3.5u b=0
+
+* load of the following stage
+xlp outp 0 cap_cmim w=18.3u l=18.3u
+xln outn 0 cap_cmim w=18.3u l=18.3u
+
+* one probe in each common-mode loop
+vp1 cmo1 cmi1 dc 0 ac 0
+ip1 0 cmo1 dc 0 ac 0
+vp2 cmo2 cmi2 dc 0 ac 0
+ip2 0 cmo2 dc 0 ac 0
+vp3 cmo3 cmi3 dc 0 ac 0
+ip3 0 cmo3 dc 0 ac 0
+
+xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
++ cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 avdd dvdd 0 gertune_analog
+
+.control
+set num_threads=1
+set pmworst = 1000
+let loop = 1
+while loop <= 3
+  set k = "$&loop"
+  alter vp$k acmag = 1
+  alter ip$k acmag = 0
+  ac dec 20 100 1e9
+  set vplot = $curplot
+  alter vp$k acmag = 0
+  alter ip$k acmag = 1
+  ac dec 20 100 1e9
+  let vinj = {$vplot}.v(cmo$k)
+  let iinj = {$vplot}.i(vp$k)
+  let vcur = v(cmo$k)
+  let icur = i(vp$k)
+  let tloop = -1/(1 - 1/(2*(iinj*vcur - vinj*icur) + vinj + icur))
+  let tdb = db(tloop)
+  let tph = 180/pi*cph(tloop)
+  meas ac fu when tdb=0
+  meas ac phu find tph at=fu
+  let pm = 180 + phu
+  echo "loop $k crossover $&fu Hz phase margin $&pm deg, dc loop gain $&tdb[0] dB"
+  let worst = $pmworst
+  if pm < worst
+    set pmworst = "$&pm"
+  end
+  alter ip$k acmag = 0
+  let loop = loop + 1
+end
+let pm_deg = $pmworst
+print pm_deg
+
+* output common-mode error of the three integrators at both ends of the code range
+op
+let dv = v(dvdd)
+set dv = "$&dv"
+foreach code 0 31
+  if $code = 0
+    alter vc4 dc = 0
+  else
+    alter vc4 dc = $dv
+    alter vc3 dc = $dv
+    alter vc2 dc = $dv
+    alter vc1 dc = $dv
+    alter vc0 dc = $dv
+  end
+  op
+  let err = vector(3)
+  let err[0] = abs((v(xchip.xfilter.v1p) + v(xchip.xfilter.v1n))/2 - v(vcm))
+  let err[1] = abs((v(outp) + v(outn))/2 - v(vcm))
+  let err[2] = abs((v(xchip.xreplica.rampp) + v(xchip.xreplica.rampn))/2 - v(vcm))
+  let cm_error_code$code\_mv = 1000*vecmax(err)
+  print cm_error_code$code\_mv
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* calibration reference ladder on rppd
+.subckt ref_ladder vref enb vcm xp xn thp thn avdd vss
+
+* feed switch, off while en is low
+xsw top enb vref avdd sg13_hv_pmos w=4u l=1u
+
+* 400 kohm from 2.0 V, 5 uA
+* vth = thp - thn = 0.6 V and vx = xp - xn = 0.3323 V; the ratio of 1.806 is
+* sqrt(2) w0 T at 100 kHz and 2 us, raised 1.6 % for the sar's truncation
+xrtop top thp vss rppd w=1u l=38.64u b=0
+xrbp thp xp vss rppd w=1u l=103.89u b=0
+xrcp xp vcm vss rppd w=1u l=129.03u b=0
+xrcn vcm xn vss rppd w=1u l=129.03u b=0
+xrbn xn thn vss rppd w=1u l=103.89u b=0
+xr1 thn b1 vss rppd w=1u l=105.03u b=0
+xr2 b1 b2 vss rppd w=1u l=105.03u b=0
+xr3 b2 b3 vss rppd w=1u l=105.03u b=0
+xr4 b3 b4 vss rppd w=1u l=105.03u b=0
+xr5 b4 b5 vss rppd w=1u l=105.03u b=0
+xr6 b5 b6 vss rppd w=1u l=105.03u b=0
+xr7 b6 b7 vss rppd w=1u l=105.03u b=0
+xr8 b7 b8 vss rppd w=1u l=105.03u b=0
+xr9 b8 b9 vss rppd w=1u l=105.03u b=0
+xr10 b9 vss vss rppd w=1u l=105.03u b=0
+
+* tap decoupling, 0.2 us or less at every tap
+xcvcm vcm vss cap_cmim w=36.5u l=36.5u
+xcxp xp vss cap_cmim w=25.8u l=25.8u
+xcxn xn vss cap_cmim w=25.8u l=25.8u
+xcthp thp vss cap_cmim w=25.8u l=25.8u
+xcthn thn vss cap_cmim w=25.8u l=25.8u
+.ends

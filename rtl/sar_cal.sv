@@ -1,0 +1,107 @@
+`timescale 1ns/1ps
+
+module sar_cal (
+  input  logic       clk,
+  input  logic       en,
+  input  logic       ready,
+  input  logic       cmp,
+  output logic [4:0] code,
+  output logic       reset,
+  output logic       strobe,
+  output logic       done
+);
+
+  localparam logic [4:0] IDLE_CODE = 5'b10000;
+
+  logic [1:0] en_sync;
+  logic [1:0] ready_sync;
+  logic       run_n;
+  logic       clock_enable;
+  logic       sar_clk;
+
+  logic [1:0] settle;
+  logic       trial;
+  logic [2:0] phase;
+  logic [2:0] position;
+  logic [4:0] trial_mask;
+
+  // synchronisers on the free-running clock
+  always_ff @(posedge clk or negedge en)
+    if (!en)
+      en_sync <= 2'b00;
+    else
+      en_sync <= {en_sync[0], 1'b1};
+
+  assign run_n = en & ready;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n)
+      ready_sync <= 2'b00;
+    else
+      ready_sync <= {ready_sync[0], 1'b1};
+
+  // clock gate
+  // The gate also closes after done, so the SAR flops are quiet in power-down
+  // and once the code is held.
+  assign clock_enable = en_sync[1] & ~done;
+
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK (sar_clk),
+    .CLK  (clk),
+    .GATE (clock_enable)
+  );
+
+  // search
+  // run_n is released asynchronously, but every flop below holds its reset
+  // value until ready_sync[1] rises two edges later, so the release is safe.
+  assign trial_mask = 5'b00001 << position;
+
+  always_ff @(posedge sar_clk or negedge run_n)
+    if (!run_n) begin
+      settle   <= 2'd0;
+      trial    <= 1'b0;
+      phase    <= 3'd0;
+      position <= 3'd4;
+      code     <= IDLE_CODE;
+      reset    <= 1'b1;
+      strobe   <= 1'b0;
+      done     <= 1'b0;
+    end else if (!done) begin
+      if (!trial) begin
+        if (ready_sync[1]) begin
+          if (settle == 2'd3)
+            trial <= 1'b1;
+          else
+            settle <= settle + 2'd1;
+        end
+      end else begin
+        case (phase)
+          3'd2: begin
+            reset <= 1'b0;
+            phase <= 3'd3;
+          end
+          3'd4: begin
+            strobe <= 1'b1;
+            phase  <= 3'd5;
+          end
+          3'd5: begin
+            strobe <= 1'b0;
+            phase  <= 3'd0;
+            if (position == 3'd0) begin
+              code  <= cmp ? code & ~trial_mask : code;
+              reset <= 1'b1;
+              done  <= 1'b1;
+              trial <= 1'b0;
+            end else begin
+              code     <= (cmp ? code & ~trial_mask : code) | (trial_mask >> 1);
+              reset    <= 1'b1;
+              position <= position - 3'd1;
+            end
+          end
+          default:
+            phase <= phase + 3'd1;
+        endcase
+      end
+    end
+
+endmodule
