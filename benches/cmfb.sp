@@ -38,9 +38,7 @@ xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe c
 .control
 set num_threads=1
 set pmworst = 1000
-let loop = 1
-while loop <= 3
-  set k = "$&loop"
+foreach k 1 2 3
   alter vp$k acmag = 1
   alter ip$k acmag = 0
   ac dec 20 100 1e9
@@ -58,13 +56,13 @@ while loop <= 3
   meas ac fu when tdb=0
   meas ac phu find tph at=fu
   let pm = 180 + phu
-  echo "loop $k crossover $&fu Hz phase margin $&pm deg, dc loop gain $&tdb[0] dB"
+  let tdc = tdb[0]
+  echo "loop $k crossover $&fu Hz phase margin $&pm deg, dc loop gain $&tdc dB"
   let worst = $pmworst
   if pm < worst
     set pmworst = "$&pm"
   end
   alter ip$k acmag = 0
-  let loop = loop + 1
 end
 let pm_deg = $pmworst
 print pm_deg
@@ -88,8 +86,8 @@ foreach code 0 31
   let err[0] = abs((v(xchip.xfilter.v1p) + v(xchip.xfilter.v1n))/2 - v(vcm))
   let err[1] = abs((v(outp) + v(outn))/2 - v(vcm))
   let err[2] = abs((v(xchip.xreplica.rampp) + v(xchip.xreplica.rampn))/2 - v(vcm))
-  let cm_error_code$code\_mv = 1000*vecmax(err)
-  print cm_error_code$code\_mv
+  let worst_mv = 1000*vecmax(err)
+  echo "cm_error_code$code""_mv = $&worst_mv"
 end
 .endc
 .end

@@ -1,0 +1,100 @@
+calibration during a 100 us supply ramp with en high, and after an en glitch
+.include benches/sar_cosim.inc
+.csparam dvdd={dvdd}
+
+* supplies and reference ramp together over 100 us
+vavdd avdd 0 dc {vdd} pwl(0 0 100u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 100u {dvdd})
+vvref vrefs 0 dc 2.0 pwl(0 0 100u 2.0)
+xrref vrefs vref 0 rppd w=2u l=0.8u b=0
+
+* en follows dvdd from the start, falls at 150 us and rises again at 152 us;
+* a 0.5 us low pulse at 167 us lands in cycle 15 of that calibration
+vclk clks 0 dc 0 pulse(0 {dvdd} 0.5u 1n 1n 499n 1u)
+xrclk clks clk 0 rppd w=1u l=3.5u b=0
+ven ens 0 dc 0 pwl(0 0 100u {dvdd} 150u {dvdd} 150.001u 0 152u 0 152.001u {dvdd}
++ 167u {dvdd} 167.001u 0 167.5u 0 167.501u {dvdd})
+xren ens en 0 rppd w=1u l=3.5u b=0
+
+vhold hold 0 dc 0
+vf4 force4 0 dc 0
+vf3 force3 0 dc 0
+vf2 force2 0 dc 0
+vf1 force1 0 dc 0
+vf0 force0 0 dc 0
+xsar clk en ready cmp hold force4 force3 force2 force1 force0
++ code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
+
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+xrsp sp inp 0 rppd w=1u l=3.5u b=0
+xrsn sn inn 0 rppd w=1u l=3.5u b=0
+
+xlp outp 0 cap_cmim w=18.3u l=18.3u
+xln outn 0 cap_cmim w=18.3u l=18.3u
+
+xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
++ cm1 cm1 cm2 cm2 cm3 cm3 avdd dvdd 0 gertune_analog
+
+.control
+set num_threads=1
+save v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 20n 215u
+
+* code held at the end of each calibration
+let half = dvdd/2
+let tramp = -1
+let tglitch = -1
+meas tran tramp when v(done)=$&half rise=1
+meas tran tglitch when v(done)=$&half rise=1 from=152u
+if (tramp lt 0) | (tglitch lt 0) | (tramp gt 150u)
+  echo "a calibration did not finish"
+  quit 1
+end
+meas tran c4r find v(code4) at=149u
+meas tran c3r find v(code3) at=149u
+meas tran c2r find v(code2) at=149u
+meas tran c1r find v(code1) at=149u
+meas tran c0r find v(code0) at=149u
+meas tran c4g find v(code4) at=214u
+meas tran c3g find v(code3) at=214u
+meas tran c2g find v(code2) at=214u
+meas tran c1g find v(code1) at=214u
+meas tran c0g find v(code0) at=214u
+let ramp_code = 16*(c4r gt half) + 8*(c3r gt half) + 4*(c2r gt half) + 2*(c1r gt half) + (c0r gt half)
+let glitch_code = 16*(c4g gt half) + 8*(c3g gt half) + 4*(c2g gt half) + 2*(c1g gt half) + (c0g gt half)
+
+* the search must restart when en returns at 167.5 us
+let restart_us = (tglitch - 167.5u)*1e6
+let ramp_done_us = tramp*1e6
+print ramp_code ramp_done_us glitch_code restart_us
+
+let bit = 4
+while bit >= 0
+  let weight = 2^bit
+  let level = dvdd*(floor(ramp_code/weight) - 2*floor(ramp_code/(2*weight)))
+  set k = "$&bit"
+  set found$k = "$&level"
+  let bit = bit - 1
+end
+alter ven dc = $&dvdd
+alter vhold dc = $&dvdd
+save v(outp) v(outn)
+alter vf4 dc = $found4
+alter vf3 dc = $found3
+alter vf2 dc = $found2
+alter vf1 dc = $found1
+alter vf0 dc = $found0
+ac dec 100 1k 1Meg
+let gain = db(v(outp) - v(outn))
+let target = gain[0] - 3.0103
+let fc = -1
+meas ac fc when gain=$&target fall=1
+if fc lt 0
+  echo "no -3 dB point at the code found"
+  quit 1
+end
+let ramp_fc_khz = fc/1e3
+print ramp_fc_khz
+.endc
+.end

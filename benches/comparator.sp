@@ -1,0 +1,67 @@
+comparator trip point on the replica's ramp
+.csparam vdd={vdd}
+
+vavdd avdd 0 {vdd}
+vvref vrefs 0 2.0
+xrref vrefs vref 0 rppd w=2u l=0.8u b=0
+ven en 0 {vdd}
+venb enb 0 0
+
+* bias, ladder and the nominal trial current
+xbias en enb vbp vbn ready avdd 0 biasgen
+xladder vref enb vcm ladder_xp ladder_xn thp thn avdd 0 ref_ladder
+iib5 avdd ib5 1.431u
+iib6 avdd ib6 1.431u
+
+* swept vx around vcm, through the ladder tap's own resistance and decoupling
+vxp xps vcm dc 0.166
+vxn xns vcm dc -0.166
+xrxp xps xp 0 rppd w=1u l=200u b=0
+xrxn xns xn 0 rppd w=1u l=200u b=0
+xcxp xp 0 cap_cmim w=25.8u l=25.8u
+xcxn xn 0 cap_cmim w=25.8u l=25.8u
+
+* reset falls at 3 us, strobe at 5 us after two periods of integration
+vreset reset 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vresetb resetb 0 pwl(0 0 3u 0 3.001u {vdd})
+vstrobe strobe 0 pwl(0 0 5u 0 5.001u {vdd})
+vstrobeb strobeb 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
+
+xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp vbn avdd 0 replica
+
+.control
+set num_threads=1
+save v(xrep.rampp) v(xrep.rampn) v(cmp) v(thp) v(thn) v(xp) v(xn)
+
+* bisection on vx for the trip point
+* loop state is kept in variables, because each run starts a new plot
+set low = 0.30
+set high = 0.36
+repeat 12
+  let vx = ($low + $high)/2
+  let half = vx/2
+  alter vxp dc = $&half
+  let half = -vx/2
+  alter vxn dc = $&half
+  tran 2n 5.6u
+  let vx = ($low + $high)/2
+  if v(cmp)[length(time) - 1] gt vdd/2
+    set high = "$&vx"
+  else
+    set low = "$&vx"
+  end
+end
+
+* ramp at the strobe edge against the threshold, at the trip point
+let ramp_diff = v(xrep.rampp) - v(xrep.rampn)
+let th_diff = v(thp) - v(thn)
+meas tran ramp find ramp_diff at=5u
+meas tran ramp_early find ramp_diff at=4.9u
+meas tran vth find th_diff at=5u
+let slope = (ramp - ramp_early)/0.1u
+let trip_error_pct = 100*(ramp/vth - 1)
+let lag_ns = (ramp - vth)/slope*1e9
+let vx_trip = ($low + $high)/2
+print trip_error_pct lag_ns vx_trip
+.endc
+.end

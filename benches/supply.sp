@@ -1,0 +1,62 @@
+supply current after calibration and in power-down
+.include benches/sar_cosim.inc
+.csparam dvdd={dvdd}
+
+* supplies and reference, each through its own meter
+vavdd avdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 1u {dvdd})
+vvref vrefs 0 dc 2.0 pwl(0 0 1u 2.0)
+xrref vrefs vref 0 rppd w=2u l=0.8u b=0
+
+* clock runs throughout; en high from 3 us to 50 us
+vclk clks 0 dc 0 pulse(0 {dvdd} 0.5u 1n 1n 499n 1u)
+xrclk clks clk 0 rppd w=1u l=3.5u b=0
+ven ens 0 dc 0 pwl(0 0 3u 0 3.001u {dvdd} 50u {dvdd} 50.001u 0)
+xren ens en 0 rppd w=1u l=3.5u b=0
+
+vhold hold 0 dc 0
+vf4 force4 0 dc 0
+vf3 force3 0 dc 0
+vf2 force2 0 dc 0
+vf1 force1 0 dc 0
+vf0 force0 0 dc 0
+xsar clk en ready cmp hold force4 force3 force2 force1 force0
++ code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
+
+* inputs held at 1.65 V by the driver, which stays up when the filter is off
+vin in 0 dc 1.65 pwl(0 0 1u 1.65)
+xrsp in inp 0 rppd w=1u l=3.5u b=0
+xrsn in inn 0 rppd w=1u l=3.5u b=0
+
+xlp outp 0 cap_cmim w=18.3u l=18.3u
+xln outn 0 cap_cmim w=18.3u l=18.3u
+
+xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
++ cm1 cm1 cm2 cm2 cm3 cm3 avdd dvdd 0 gertune_analog
+
+.control
+set num_threads=1
+save v(done) i(vavdd) i(vdvdd) i(vvref)
+tran 20n 70u
+
+let half = dvdd/2
+let tdone = -1
+meas tran tdone when v(done)=$&half rise=1
+if tdone lt 0
+  echo "calibration did not finish"
+  quit 1
+end
+
+* active: filter running after done, sar clock stopped, comparator idle
+let total = -(i(vavdd) + i(vdvdd) + i(vvref))
+meas tran active avg total from=44u to=49u
+meas tran avdd_active avg i(vavdd) from=44u to=49u
+
+* power-down, 15 us after en falls
+meas tran off avg total from=65u to=70u
+let idd_active_ua = active*1e6
+let avdd_active_ua = -avdd_active*1e6
+let idd_off_analog_ua = off*1e6
+print idd_active_ua avdd_active_ua idd_off_analog_ua
+.endc
+.end
