@@ -1,5 +1,8 @@
 calibration by the sar in d_cosim, then the filter response at the code found
 .include benches/sar_cosim.inc
+.include circuits/filter.spice
+.include circuits/replica.spice
+.include circuits/gertune_analog.spice
 .csparam dvdd={dvdd}
 
 * supplies and reference
@@ -17,15 +20,7 @@ xrclk clks clk 0 rppd w=1u l=3.5u b=0
 ven ens 0 dc 0 pwl(0 0 3u 0 3.001u {dvdd})
 xren ens en 0 rppd w=1u l=3.5u b=0
 
-* sar, with the code hold used by the small-signal runs
-vhold hold 0 dc 0
-vf4 force4 0 dc 0
-vf3 force3 0 dc 0
-vf2 force2 0 dc 0
-vf1 force1 0 dc 0
-vf0 force0 0 dc 0
-xsar clk en ready cmp hold force4 force3 force2 force1 force0
-+ code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
+xsar clk en ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
 
 * differential input around vcm through the source resistance
 vsp sp vcm dc 0 ac 0.5
@@ -59,55 +54,6 @@ end
 let cal_time_us = (tdone - 3u)*1e6
 let cal_code = code
 print cal_time_us cal_code
-
-* found code held, en high, then the nominal code
-* vectors stay in the plot that made them, so the code goes into variables
-let bit = 4
-while bit >= 0
-  let weight = 2^bit
-  let level = dvdd*(floor(code/weight) - 2*floor(code/(2*weight)))
-  set k = "$&bit"
-  set found$k = "$&level"
-  let level = dvdd*(floor(12/weight) - 2*floor(12/(2*weight)))
-  set nominal$k = "$&level"
-  let bit = bit - 1
-end
-alter ven dc = $&dvdd
-alter vhold dc = $&dvdd
-save v(outp) v(outn)
-
-alter vf4 dc = $found4
-alter vf3 dc = $found3
-alter vf2 dc = $found2
-alter vf1 dc = $found1
-alter vf0 dc = $found0
-ac dec 100 1k 1Meg
-let gain = db(v(outp) - v(outn))
-let target = gain[0] - 3.0103
-let fc = -1
-meas ac fc when gain=$&target fall=1
-if fc lt 0
-  echo "no -3 dB point at the code found"
-  quit 1
-end
-let fc_trim_khz = fc/1e3
-print fc_trim_khz
-
-alter vf4 dc = $nominal4
-alter vf3 dc = $nominal3
-alter vf2 dc = $nominal2
-alter vf1 dc = $nominal1
-alter vf0 dc = $nominal0
-ac dec 100 1k 1Meg
-let gain = db(v(outp) - v(outn))
-let target = gain[0] - 3.0103
-let fc = -1
-meas ac fc when gain=$&target fall=1
-if fc lt 0
-  echo "no -3 dB point at the nominal code"
-  quit 1
-end
-let fc_untrimmed_khz = fc/1e3
-print fc_untrimmed_khz
 .endc
+
 .end

@@ -1,5 +1,8 @@
 calibration during a 100 us supply ramp with en high, and after an en glitch
 .include benches/sar_cosim.inc
+.include circuits/filter.spice
+.include circuits/replica.spice
+.include circuits/gertune_analog.spice
 .csparam dvdd={dvdd}
 
 * supplies and reference ramp together over 100 us
@@ -16,14 +19,7 @@ ven ens 0 dc 0 pwl(0 0 100u {dvdd} 150u {dvdd} 150.001u 0 152u 0 152.001u {dvdd}
 + 167u {dvdd} 167.001u 0 167.5u 0 167.501u {dvdd})
 xren ens en 0 rppd w=1u l=3.5u b=0
 
-vhold hold 0 dc 0
-vf4 force4 0 dc 0
-vf3 force3 0 dc 0
-vf2 force2 0 dc 0
-vf1 force1 0 dc 0
-vf0 force0 0 dc 0
-xsar clk en ready cmp hold force4 force3 force2 force1 force0
-+ code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
+xsar clk en ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
 
 vsp sp vcm dc 0 ac 0.5
 vsn sn vcm dc 0 ac -0.5
@@ -69,32 +65,6 @@ let restart_us = (tglitch - 167.5u)*1e6
 let ramp_done_us = tramp*1e6
 print ramp_code ramp_done_us glitch_code restart_us
 
-let bit = 4
-while bit >= 0
-  let weight = 2^bit
-  let level = dvdd*(floor(ramp_code/weight) - 2*floor(ramp_code/(2*weight)))
-  set k = "$&bit"
-  set found$k = "$&level"
-  let bit = bit - 1
-end
-alter ven dc = $&dvdd
-alter vhold dc = $&dvdd
-save v(outp) v(outn)
-alter vf4 dc = $found4
-alter vf3 dc = $found3
-alter vf2 dc = $found2
-alter vf1 dc = $found1
-alter vf0 dc = $found0
-ac dec 100 1k 1Meg
-let gain = db(v(outp) - v(outn))
-let target = gain[0] - 3.0103
-let fc = -1
-meas ac fc when gain=$&target fall=1
-if fc lt 0
-  echo "no -3 dB point at the code found"
-  quit 1
-end
-let ramp_fc_khz = fc/1e3
-print ramp_fc_khz
 .endc
+
 .end

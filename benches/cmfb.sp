@@ -1,4 +1,7 @@
 cmfb loop stability by tian's probe in place, and output common-mode error
+.include circuits/filter.spice
+.include circuits/replica.spice
+.include circuits/gertune_analog.spice
 
 * supplies and reference
 vavdd avdd 0 {vdd}

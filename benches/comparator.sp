@@ -1,4 +1,5 @@
 comparator trip point on the replica's ramp
+.include circuits/replica.spice
 .csparam vdd={vdd}
 
 vavdd avdd 0 {vdd}

@@ -1,4 +1,7 @@
 input-referred noise of the trimmed filter, 1 Hz to 100 kHz
+.include circuits/filter.spice
+.include circuits/replica.spice
+.include circuits/gertune_analog.spice
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

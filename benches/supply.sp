@@ -1,5 +1,8 @@
 supply current after calibration and in power-down
 .include benches/sar_cosim.inc
+.include circuits/filter.spice
+.include circuits/replica.spice
+.include circuits/gertune_analog.spice
 .csparam dvdd={dvdd}
 
 * supplies and reference, each through its own meter
@@ -14,14 +17,7 @@ xrclk clks clk 0 rppd w=1u l=3.5u b=0
 ven ens 0 dc 0 pwl(0 0 3u 0 3.001u {dvdd} 50u {dvdd} 50.001u 0)
 xren ens en 0 rppd w=1u l=3.5u b=0
 
-vhold hold 0 dc 0
-vf4 force4 0 dc 0
-vf3 force3 0 dc 0
-vf2 force2 0 dc 0
-vf1 force1 0 dc 0
-vf0 force0 0 dc 0
-xsar clk en ready cmp hold force4 force3 force2 force1 force0
-+ code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
+xsar clk en ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
 
 * inputs held at 1.65 V by the driver, which stays up when the filter is off
 vin in 0 dc 1.65 pwl(0 0 1u 1.65)

@@ -1,4 +1,7 @@
 harmonic distortion of the trimmed filter, 400 mVpp differential at 10 kHz
+.include circuits/filter.spice
+.include circuits/replica.spice
+.include circuits/gertune_analog.spice
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
