@@ -12,9 +12,27 @@ VVP = vvp -n
 # edge-sensitive path, so the log is kept and filtered
 IVERILOG_NOISE = sorry: ifnone with an edge-sensitive path
 
-.PHONY: all sar-test clean-rtl
+.PHONY: all deps demo test sar-test sar-figures clean-rtl
 
 all: build/rtl/sar_cosim.vvp
+
+PYTHON = python3
+CAL_RUN = build/signoff/gertune.sim.cal/spec/cal/typical
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# calibration and filter response at the typical corner
+demo: deps all | build/demo
+	signoff sim signoff/gertune.toml cal --corner typical --samples 0
+	$(PYTHON) -m gertune.plot $(CAL_RUN)/fc_trim_khz.txt $(CAL_RUN)/fc_untrimmed_khz.txt \
+		--title "typical corner, schematic, code found by the SAR" --output build/demo/fc_typical.png
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+build/demo:
+	mkdir -p $@
 
 build/rtl:
 	mkdir -p $@
@@ -32,6 +50,10 @@ build/rtl/sar_tb.vvp: rtl/sar_tb.sv rtl/sar_cal.sv | build/rtl
 sar-test: build/rtl/sar_tb.vvp
 	$(VVP) $< | tee build/rtl/sar_tb.out
 	@tail -n 1 build/rtl/sar_tb.out | grep -qx "BENCH PASS"
+
+# the same bench for sign-off, which judges the printed failure count itself
+sar-figures: build/rtl/sar_tb.vvp
+	@$(VVP) $< | grep -E "^failures = [0-9]+$$"
 
 clean-rtl:
 	rm -rf build/rtl

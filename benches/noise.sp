@@ -2,27 +2,30 @@ input-referred noise of the trimmed filter, 1 Hz to 100 kHz
 .include circuits/filter.spice
 .include circuits/replica.spice
 .include circuits/gertune_analog.spice
+.csparam dvdd={dvdd}
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vvref vrefs 0 2.0
+* supplies and reference
+vavdd avdd 0 dc {vdd}
+vdvdd dvdd 0 dc {dvdd}
+vvref vrefs 0 dc 2.0
 xrref vrefs vref 0 rppd w=2u l=0.8u b=0
 
 * enabled, replica in reset, code from the search below
-ven en 0 {dvdd}
-vreset reset 0 {dvdd}
-vstrobe strobe 0 0
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
+ven en 0 dc {dvdd}
+vreset reset 0 dc {dvdd}
+vstrobe strobe 0 dc 0
+vcode4 code4 0 dc 0
+vcode3 code3 0 dc 0
+vcode2 code2 0 dc 0
+vcode1 code1 0 dc 0
+vcode0 code0 0 dc 0
 
 * differential source on the chip's own vcm, 1 kohm a side
 vsig sp vcm dc 0 ac 1
 xrsp sp inp 0 rppd w=1u l=3.5u b=0
 xrsn vcm inn 0 rppd w=1u l=3.5u b=0
 
+* adc driver input
 xlp outp 0 cap_cmim w=18.3u l=18.3u
 xln outn 0 cap_cmim w=18.3u l=18.3u
 
@@ -31,57 +34,71 @@ xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe c
 
 .control
 set num_threads=1
-op
-let dv = v(dvdd)
-set dv = "$&dv"
+* every ac plot holds a node vector named dvdd, so the parameter is kept here
+set logic_high = "$&dvdd"
 
-* trim search: successive approximation on the .ac -3 dB frequency
+* trim search on the -3 dB frequency
+* the pass with bit 0 only measures code 0, so that fc_below always holds the
+* response at the code kept and fc_above the one at the code above it
 set code = 0
-foreach bit 16 8 4 2 1
+set fc_below = 0
+set fc_above = 1e12
+foreach bit 0 16 8 4 2 1
   let trial = $code + $bit
-  let b4 = floor(trial/16)
-  let b3 = floor((trial - 16*b4)/8)
-  let b2 = floor((trial - 16*b4 - 8*b3)/4)
-  let b1 = floor((trial - 16*b4 - 8*b3 - 4*b2)/2)
-  let b0 = trial - 16*b4 - 8*b3 - 4*b2 - 2*b1
-  let v4 = b4*$dv
-  let v3 = b3*$dv
-  let v2 = b2*$dv
-  let v1 = b1*$dv
-  let v0 = b0*$dv
-  alter vc4 dc = $&v4
-  alter vc3 dc = $&v3
-  alter vc2 dc = $&v2
-  alter vc1 dc = $&v1
-  alter vc0 dc = $&v0
-  ac dec 20 1k 1meg
-  let hdb = db(v(outp) - v(outn))
-  let hm3 = hdb[0] - 3.0103
-  meas ac fc when hdb=hm3
-  if fc < 100e3
-    set code = "$&trial"
+  set trial = "$&trial"
+  let rest = trial
+  foreach position 4 3 2 1 0
+    let level = floor(rest/2^$position)
+    let rest = rest - level*2^$position
+    let volts = level*$logic_high
+    alter vcode$position dc = $&volts
+  end
+
+  ac dec 100 1k 300k
+  let gain = db(v(outp) - v(outn))
+  let edge = gain[0] - 10*log10(2)
+  let fc_search = -1
+  meas ac fc_search when gain=edge
+  if fc_search < 0
+    echo "no -3 dB point at code $trial"
+    quit 1
+  end
+
+  if $bit = 0
+    set fc_below = "$&fc_search"
+  else
+    if fc_search < 100e3
+      set code = $trial
+      set fc_below = "$&fc_search"
+    else
+      set fc_above = "$&fc_search"
+    end
   end
 end
-echo "trimmed code $code"
-let trial = $code
-let b4 = floor(trial/16)
-let b3 = floor((trial - 16*b4)/8)
-let b2 = floor((trial - 16*b4 - 8*b3)/4)
-let b1 = floor((trial - 16*b4 - 8*b3 - 4*b2)/2)
-let b0 = trial - 16*b4 - 8*b3 - 4*b2 - 2*b1
-let v4 = b4*$dv
-let v3 = b3*$dv
-let v2 = b2*$dv
-let v1 = b1*$dv
-let v0 = b0*$dv
-alter vc4 dc = $&v4
-alter vc3 dc = $&v3
-alter vc2 dc = $&v2
-alter vc1 dc = $&v1
-alter vc0 dc = $&v0
 
+* nearer of the code kept and the one above
+let miss_below = abs($fc_below - 100e3)
+let miss_above = abs($fc_above - 100e3)
+let trial = $code
+let trim_fc_khz = $fc_below/1e3
+if miss_above < miss_below
+  let trial = $code + 1
+  let trim_fc_khz = $fc_above/1e3
+end
+let trim_code = trial
+print trim_code trim_fc_khz
+
+let rest = trial
+foreach position 4 3 2 1 0
+  let level = floor(rest/2^$position)
+  let rest = rest - level*2^$position
+  let volts = level*$logic_high
+  alter vcode$position dc = $&volts
+end
+
+* the spectrum plot is the one before the integrated totals
 noise v(outp, outn) vsig dec 50 1 100k
-setplot noise1
+setplot previous
 wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -75,6 +75,7 @@ def without_sar(lines):
     """The deck without the SAR instance and without its control block."""
     out = []
     skipping = False
+    found = False
     in_control = False
     for line in lines:
         lowered = line.strip().lower()
@@ -89,9 +90,10 @@ def without_sar(lines):
         if lowered.startswith("+") and skipping:
             continue
         skipping = lowered.split()[0] == SAR_INSTANCE if lowered else False
+        found = found or skipping
         if not skipping:
             out.append(line)
-    if len(out) == len([line for line in lines if line.strip().lower() != ".end"]):
+    if not found:
         raise BenchError(f"the deck has no instance {SAR_INSTANCE}")
     return out
 

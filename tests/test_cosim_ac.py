@@ -1,0 +1,34 @@
+import pytest
+
+from gertune.cosim_ac import BenchError, ac_control, without_sar
+
+DECK = """title
+vavdd avdd 0 dc 3.3
+xsar clk en ready cmp code4 code3
++ code2 code1 code0 reset strobe done dvdd 0 sar_digital
+xchip a b
++ c d gertune_analog
+.control
+tran 1n 1u
+.endc
+.end""".splitlines()
+
+
+def test_sar_instance_and_control_are_removed():
+    lines = without_sar(DECK)
+    assert lines == ["title", "vavdd avdd 0 dc 3.3", "xchip a b", "+ c d gertune_analog"]
+
+
+def test_deck_without_sar_fails():
+    with pytest.raises(BenchError, match="no instance xsar"):
+        without_sar([line for line in DECK if "sar" not in line and not line.startswith("+ code2")])
+
+
+def test_code_levels_follow_the_bits():
+    lines = ac_control([("low", 1), ("high", 16)], 1.2)
+    first = [line for line in lines[: lines.index("ac dec 100 1k 1Meg")] if "vcode" in line]
+    assert first == ["alter vcode0 dc = 1.2", "alter vcode1 dc = 0.0", "alter vcode2 dc = 0.0",
+                     "alter vcode3 dc = 0.0", "alter vcode4 dc = 0.0"]
+    second = [line for line in lines[lines.index("ac dec 100 1k 1Meg"):] if "vcode" in line]
+    assert second[0] == "alter vcode0 dc = 0.0" and second[4] == "alter vcode4 dc = 1.2"
+    assert "wrdata low.txt v(outp)-v(outn)" in lines and "wrdata high.txt v(outp)-v(outn)" in lines
