@@ -56,8 +56,20 @@ foreach k 1 2 3
   let tloop = -1/(1 - 1/(2*(iinj*vcur - vinj*icur) + vinj + icur))
   let tdb = db(tloop)
   let tph = 180/pi*cph(tloop)
+
+  * a failed meas keeps the value of the loop before, so start from values no loop can give
+  let fu = -1
   meas ac fu when tdb=0
+  if fu < 0
+    echo "loop $k: no crossover"
+    quit 1
+  end
+  let phu = 1e9
   meas ac phu find tph at=fu
+  if phu > 1e8
+    echo "loop $k: no phase at crossover"
+    quit 1
+  end
   let pm = 180 + phu
   let tdc = tdb[0]
   echo "loop $k crossover $&fu Hz phase margin $&pm deg, dc loop gain $&tdc dB"
@@ -76,8 +88,10 @@ let dv = v(dvdd)
 set dv = "$&dv"
 foreach code 0 31
   if $code = 0
+    set figure = cm_error_code0_mv
     alter vc4 dc = 0
   else
+    set figure = cm_error_code31_mv
     alter vc4 dc = $dv
     alter vc3 dc = $dv
     alter vc2 dc = $dv
@@ -90,7 +104,7 @@ foreach code 0 31
   let err[1] = abs((v(outp) + v(outn))/2 - v(vcm))
   let err[2] = abs((v(xchip.xreplica.rampp) + v(xchip.xreplica.rampn))/2 - v(vcm))
   let worst_mv = 1000*vecmax(err)
-  echo "cm_error_code$code""_mv = $&worst_mv"
+  echo "$figure = $&worst_mv"
 end
 .endc
 .end

@@ -1,0 +1,60 @@
+# gertune
+
+gertune is a self-tuning second-order Butterworth gm-C low-pass filter with a 100 kHz cutoff, for the demodulated channel of a wearable bioimpedance chip on IHP SG13G2. It runs from 3.0 to 3.6 V on sg13_hv devices over 0 to 70 C. A calibration at every enable trims the transconductance of every cell through one 5-bit current DAC, so that the cutoff lands within 5 % of 100 kHz at every corner.
+
+The transconductor is the antiphase common-source cell with current feedback. Mirrors feed twice the M4 current into the source node S of the input quad, so the bias current IB always flows in M3 and Gm = Kn sqrt(2 IB/K3) without a stabilising amplifier. A replica integrator is charged from a fixed differential input for two clock periods, a preamplified StrongARM comparator judges the ramp against a threshold from the same resistor ladder, and a SystemVerilog SAR searches the DAC code.
+
+```
+ inp/inn ──► [ int1: gm_a ─┐            ]      [ int2: gm_a ─┐            ] ──► outp/outn
+             [ gm_b ◄──────┼── 2C, CMFB ] ──►  [ gm_b ◄──────┼── C, CMFB  ] ──┐
+             [      ▲ ─────┘            ]      [      ▲ ─────┘            ]   │
+                    └───────────────────────────────────┴─────────────────────┘
+ vref ─► ref_ladder ─► vcm, x±, th±        biasgen ─► cal_dac ═► IB to all six gm cells
+ x± ─► replica integrator (gm_a, gm_b, C, CMFB) + cal_switch ─► comparator ◄─ th±
+ clk, en ─► sar_cal ─► code[4:0], reset, strobe, done     cmp, ready ◄─ comparator, biasgen
+```
+
+## Results
+
+RESULTS
+
+## Ports
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| avdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| dvdd | supply | 1.08 to 1.32 V | SAR and the low side of the level shifters |
+| inp, inn | input | analog | differential input, common mode vcm, 400 mVpp nominal |
+| outp, outn | output | analog | differential output, common mode vcm, 0.5 pF load a side |
+| vcm | output | analog | common-mode reference for the driving stage |
+| vref | input | analog | calibration reference, 2.0 V, about 5 uA |
+| clk | input | dvdd | calibration clock, 1 MHz |
+| en | input | dvdd | enable, a rising edge starts a calibration |
+| done | output | dvdd | calibration finished, code valid |
+| code[4:0] | output | dvdd | DAC code, for read-back |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits | one hand-written SPICE subcircuit a block, and the levels filter, replica and gertune_analog |
+| rtl | the SAR (sar_cal.sv), its d_cosim wrapper and its self-checking Icarus testbench |
+| benches | ngspice testbenches, one a figure group |
+| gertune | Python measurements (fc, THD, integrated noise), the two-deck calibration bench and the plot |
+| tests | pytest tests of the measurements on signals with known answers, inputs in tests/cases |
+| faults | planted faults, each a patch applied to a copy |
+| signoff | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc | the design review table and one note for each design failure met |
+
+## Set-up and use
+
+The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT) and signoff, the project's sign-off command, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+
+    make demo
+    make test
+
+`make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). CI (.ci/run) runs both, `make sar-test`, and `signoff run` on signoff/gertune.toml, and prints signoff/pending.
+
+## Not built yet
+
+NOTBUILT
