@@ -32,12 +32,30 @@ xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp 
 
 .control
 set num_threads=1
-save v(xrep.rampp) v(xrep.rampn) v(cmp) v(thp) v(thn) v(xp) v(xn)
+save v(xrep.rampp) v(xrep.rampn) v(cmp) v(thp) v(thn)
 
-* bisection on vx for the trip point
+* the ladder ratio puts the trip where the ramp meets the threshold 7.6 ns before the strobe
+set lag_nominal = 7.6n
+let at_lag = 5u - $lag_nominal
+
+* first run at the nominal vx for the ramp rate
+alter vxp dc = 0.166
+alter vxn dc = -0.166
+tran 2n 5.6u
+let ramp_diff = v(xrep.rampp) - v(xrep.rampn)
+let th_diff = v(thp) - v(thn)
+meas tran ramp_lag find ramp_diff at=$&at_lag
+meas tran vth find th_diff at=5u
+let vx_guess = 0.332*vth/ramp_lag
+
+* bisection on vx, 4 % either side of the guess
 * loop state is kept in variables, because each run starts a new plot
-set low = 0.30
-set high = 0.36
+let bound = 0.96*vx_guess
+set low = "$&bound"
+set low_start = "$&bound"
+let bound = 1.04*vx_guess
+set high = "$&bound"
+set high_start = "$&bound"
 repeat 12
   let vx = ($low + $high)/2
   let half = vx/2
@@ -52,17 +70,28 @@ repeat 12
     set low = "$&vx"
   end
 end
+if ($low eq $low_start) | ($high eq $high_start)
+  echo "trip point outside the bisection range"
+  quit 1
+end
 
-* ramp at the strobe edge against the threshold, at the trip point
+* ramp against the threshold at the trip point
+let vx = ($low + $high)/2
+let half = vx/2
+alter vxp dc = $&half
+let half = -vx/2
+alter vxn dc = $&half
+tran 2n 5.6u
 let ramp_diff = v(xrep.rampp) - v(xrep.rampn)
 let th_diff = v(thp) - v(thn)
 meas tran ramp find ramp_diff at=5u
 meas tran ramp_early find ramp_diff at=4.9u
+meas tran ramp_lag find ramp_diff at=$&at_lag
 meas tran vth find th_diff at=5u
 let slope = (ramp - ramp_early)/0.1u
-let trip_error_pct = 100*(ramp/vth - 1)
+let trip_error_pct = 100*(ramp_lag/vth - 1)
 let lag_ns = (ramp - vth)/slope*1e9
 let vx_trip = ($low + $high)/2
-print trip_error_pct lag_ns vx_trip
+print trip_error_pct lag_ns vx_trip vth
 .endc
 .end

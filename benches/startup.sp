@@ -16,32 +16,54 @@ ren2 en2s en2 1k
 renb2 0 enb2 1k
 xbias2 en2 enb2 vbp2 vbn2 ready2 avdd2 0 biasgen
 
-* unit loads (cal_dac, three cmfb, comparator)
+* gate loads of the chip on vbp and vbn
+* every consumer is drawn at its own size, because the dac's long unit
+* sources set the settling and a unit load per consumer hides it
+.subckt bias_loads vbp vbn avdd vss
+
+* cal_dac units and the comparator's preamplifier loads
+xdped vss vbp avdd avdd sg13_hv_pmos w=12.4u l=17.9u ng=12
+xdu4 vss vbp avdd avdd sg13_hv_pmos w=16u l=17.9u ng=16
+xdu3 vss vbp avdd avdd sg13_hv_pmos w=8u l=17.9u ng=8
+xdu2 vss vbp avdd avdd sg13_hv_pmos w=4u l=17.9u ng=4
+xdu1 vss vbp avdd avdd sg13_hv_pmos w=2u l=17.9u ng=2
+xdu0 vss vbp avdd avdd sg13_hv_pmos w=1u l=17.9u ng=1
+xcpa vss vbp avdd avdd sg13_hv_pmos w=4u l=8u
+xcpb vss vbp avdd avdd sg13_hv_pmos w=4u l=8u
+
+* cmfb tails, dummy-input sinks of cap_extra and replica_load, comparator tails
+xfa1 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xfb1 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xfa2 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xfb2 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xfa3 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xfb3 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xea avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xeb avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xec avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xra avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xrb avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xcta avdd vbn vss vss sg13_hv_nmos w=2u l=8u
+xctb avdd vbn vss vss sg13_hv_nmos w=2u l=8u
+xctc avdd vbn vss vss sg13_hv_nmos w=2u l=8u
+xctd avdd vbn vss vss sg13_hv_nmos w=2u l=8u
+
+xwp vbp vss cparasitic c=30f
+xwn vbn vss cparasitic c=30f
+.ends
+
+* measured unit copies and the loads
 vsp1 dp1 0 0
 xlp1 dp1 vbp1 avdd1 avdd1 sg13_hv_pmos w=4u l=8u
-xlp1b 0 vbp1 avdd1 avdd1 sg13_hv_pmos w=4u l=8u
-xlp1c 0 vbp1 avdd1 avdd1 sg13_hv_pmos w=4u l=8u
-xlp1d 0 vbp1 avdd1 avdd1 sg13_hv_pmos w=4u l=8u
-xlp1e 0 vbp1 avdd1 avdd1 sg13_hv_pmos w=4u l=8u
 vsn1 avdd1 dn1 0
 xln1 dn1 vbn1 0 0 sg13_hv_nmos w=2u l=8u
-xln1b avdd1 vbn1 0 0 sg13_hv_nmos w=2u l=8u
-xln1c avdd1 vbn1 0 0 sg13_hv_nmos w=2u l=8u
-xln1d avdd1 vbn1 0 0 sg13_hv_nmos w=2u l=8u
-xln1e avdd1 vbn1 0 0 sg13_hv_nmos w=2u l=8u
+xload1 vbp1 vbn1 avdd1 0 bias_loads
 
 vsp2 dp2 0 0
 xlp2 dp2 vbp2 avdd2 avdd2 sg13_hv_pmos w=4u l=8u
-xlp2b 0 vbp2 avdd2 avdd2 sg13_hv_pmos w=4u l=8u
-xlp2c 0 vbp2 avdd2 avdd2 sg13_hv_pmos w=4u l=8u
-xlp2d 0 vbp2 avdd2 avdd2 sg13_hv_pmos w=4u l=8u
-xlp2e 0 vbp2 avdd2 avdd2 sg13_hv_pmos w=4u l=8u
 vsn2 avdd2 dn2 0
 xln2 dn2 vbn2 0 0 sg13_hv_nmos w=2u l=8u
-xln2b avdd2 vbn2 0 0 sg13_hv_nmos w=2u l=8u
-xln2c avdd2 vbn2 0 0 sg13_hv_nmos w=2u l=8u
-xln2d avdd2 vbn2 0 0 sg13_hv_nmos w=2u l=8u
-xln2e avdd2 vbn2 0 0 sg13_hv_nmos w=2u l=8u
+xload2 vbp2 vbn2 avdd2 0 bias_loads
 
 .control
 set num_threads=1

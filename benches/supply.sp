@@ -38,18 +38,20 @@ tran 20n 70u
 let half = dvdd/2
 let tdone = -1
 meas tran tdone when v(done)=$&half rise=1
-if tdone lt 0
-  echo "calibration did not finish"
+if (tdone lt 0) | (tdone gt 44e-6)
+  echo "calibration did not finish before the active window"
   quit 1
 end
 
-* active: filter running after done, sar clock stopped, comparator idle
+* active: filter running after done, clock still toggling
 let total = -(i(vavdd) + i(vdvdd) + i(vvref))
 meas tran active avg total from=44u to=49u
 meas tran avdd_active avg i(vavdd) from=44u to=49u
 
 * power-down, 15 us after en falls
-meas tran off avg total from=65u to=70u
+* dvdd is left out, because the sar is not yet its standard cells
+let analog = -(i(vavdd) + i(vvref))
+meas tran off avg analog from=65u to=70u
 let idd_active_ua = active*1e6
 let avdd_active_ua = -avdd_active*1e6
 let idd_off_analog_ua = off*1e6
