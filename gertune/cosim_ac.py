@@ -166,11 +166,19 @@ def main(argv=None):
 
         sources = [f"vcode{bit} code{bit} 0 dc 0" for bit in range(CODE_BITS)]
         sources += ["vreset reset 0 dc 0", "vstrobe strobe 0 dc 0"]
+
+        # the enabled circuit's operating point at slow can end on a singular
+        # matrix in the cmfb's rppd, and a shunt of 1 Tohm at every node avoids it
         ac_lines = without_sar(lines) + ["", "* code lines held by sources"] + sources
+        ac_lines += [".option rshunt=1e12"]
         run_ngspice(folder, "ac", ac_lines + ac_control(runs, dvdd))
 
         for name, code in runs:
             freq, real, imag = read_wrdata(folder / f"{name}.txt", (3,))
+            dc_gain = abs(real[0] + 1j * imag[0])
+            if not 0.9 < dc_gain < 1.1:
+                raise BenchError(f"gain of {dc_gain:.3g} at {freq[0]:g} Hz in run {name}, "
+                                 "so the operating point is not the filter's")
             print(f"{name} = {fc_3db(freq, real + 1j * imag) / 1e3:.6g}")
     except (BenchError, KeyError, OSError, ValueError) as error:
         sys.exit(f"gertune.cosim_ac: {error}")
