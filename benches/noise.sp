@@ -34,6 +34,10 @@ xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe c
 
 .control
 set num_threads=1
+
+* operating points as a power-up with the supplies ramped over 10 us, because
+* a plain solve can settle with the bias off or a transconductor latched
+optran 0 0 0 50n 40u 10u
 * every ac plot holds a node vector named dvdd, so the parameter is kept here
 set logic_high = "$&dvdd"
 

@@ -21,6 +21,12 @@ FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 VVP = "build/rtl/sar_cosim.vvp"
 SAR_INSTANCE = "xsar"
+TRANSIENT = re.compile(r"\s(pwl|pulse|sin|exp)\s*\([^)]*\)", re.I)
+
+# the enabled circuit's operating point is found as a power-up with the supplies
+# ramped over 10 us, because a plain solve can settle in a state with the bias
+# off or a transconductor latched
+OPTRAN = "optran 0 0 0 50n 40u 10u"
 CODE_BITS = 5
 
 
@@ -98,6 +104,17 @@ def without_sar(lines):
     return out
 
 
+def dc_sources(lines):
+    """Independent sources without their transient functions, which the transient operating point would follow."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [TRANSIENT.sub("", line) if line[:1].lower() in ("v", "i") else line for line in joined]
+
+
 def run_ngspice(folder, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -117,7 +134,7 @@ def run_ngspice(folder, name, lines):
 
 def ac_control(runs, dvdd):
     """One .ac sweep for each code, each written to its own file."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "save v(outp) v(outn)",
+    lines = [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "save v(outp) v(outn)",
              f"alter ven dc = {dvdd}", f"alter vreset dc = {dvdd}"]
     for name, code in runs:
         for bit in range(CODE_BITS):
@@ -166,11 +183,7 @@ def main(argv=None):
 
         sources = [f"vcode{bit} code{bit} 0 dc 0" for bit in range(CODE_BITS)]
         sources += ["vreset reset 0 dc 0", "vstrobe strobe 0 dc 0"]
-
-        # the enabled circuit's operating point at slow can end on a singular
-        # matrix in the cmfb's rppd, and a shunt of 1 Tohm at every node avoids it
-        ac_lines = without_sar(lines) + ["", "* code lines held by sources"] + sources
-        ac_lines += [".option rshunt=1e12"]
+        ac_lines = dc_sources(without_sar(lines)) + ["", "* code lines held by sources"] + sources
         run_ngspice(folder, "ac", ac_lines + ac_control(runs, dvdd))
 
         for name, code in runs:

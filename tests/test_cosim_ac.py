@@ -32,3 +32,14 @@ def test_code_levels_follow_the_bits():
     second = [line for line in lines[lines.index("ac dec 100 1k 1Meg"):] if "vcode" in line]
     assert second[0] == "alter vcode0 dc = 0.0" and second[4] == "alter vcode4 dc = 1.2"
     assert "wrdata low.txt v(outp)-v(outn)" in lines and "wrdata high.txt v(outp)-v(outn)" in lines
+
+
+def test_sources_lose_their_transient_functions():
+    from gertune.cosim_ac import dc_sources
+    lines = dc_sources(["vavdd avdd 0 dc {vdd} pwl(0 0 100u {vdd})",
+                        "ven ens 0 dc 0 pwl(0 0 3u 0",
+                        "+ 3.001u {dvdd})",
+                        "vsp sp vcm dc 0 ac 0.5 sin(0 0.1 10k)",
+                        "xrp a b 0 rppd w=1u l=3.5u b=0"])
+    assert lines == ["vavdd avdd 0 dc {vdd}", "ven ens 0 dc 0", "vsp sp vcm dc 0 ac 0.5",
+                     "xrp a b 0 rppd w=1u l=3.5u b=0"]
