@@ -35,6 +35,11 @@ xln outn 0 cap_cmim w=18.3u l=18.3u
 xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
 + cm1 cm1 cm2 cm2 cm3 cm3 avdd dvdd 0 gertune_analog
 
+* a plain solve of the enabled circuit, which the .ac deck made from this one
+* needs, can settle with the bias generator off, so its two lines are given a
+* starting guess
+.nodeset v(xchip.vbn)=0.85 v(xchip.vbp)={vdd-1.0}
+
 .control
 set num_threads=1
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -38,12 +38,12 @@ ip3 0 cmo3 dc 0 ac 0
 xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
 + cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 avdd dvdd 0 gertune_analog
 
+* a plain solve can settle with the bias generator off, so its two lines are
+* given a starting guess
+.nodeset v(xchip.vbn)=0.85 v(xchip.vbp)={vdd-1.0}
+
 .control
 set num_threads=1
-
-* operating points as a power-up with the supplies ramped over 10 us, because
-* a plain solve can settle with the bias off or a transconductor latched
-optran 0 0 0 50n 40u 10u
 set pmworst = 1000
 foreach k 1 2 3
   alter vp$k acmag = 1

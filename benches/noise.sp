@@ -32,12 +32,12 @@ xln outn 0 cap_cmim w=18.3u l=18.3u
 xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
 + cm1 cm1 cm2 cm2 cm3 cm3 avdd dvdd 0 gertune_analog
 
+* a plain solve can settle with the bias generator off, so its two lines are
+* given a starting guess
+.nodeset v(xchip.vbn)=0.85 v(xchip.vbp)={vdd-1.0}
+
 .control
 set num_threads=1
-
-* operating points as a power-up with the supplies ramped over 10 us, because
-* a plain solve can settle with the bias off or a transconductor latched
-optran 0 0 0 50n 40u 10u
 * every ac plot holds a node vector named dvdd, so the parameter is kept here
 set logic_high = "$&dvdd"
 

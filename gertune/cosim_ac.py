@@ -23,10 +23,6 @@ VVP = "build/rtl/sar_cosim.vvp"
 SAR_INSTANCE = "xsar"
 TRANSIENT = re.compile(r"\s(pwl|pulse|sin|exp)\s*\([^)]*\)", re.I)
 
-# the enabled circuit's operating point is found as a power-up with the supplies
-# ramped over 10 us, because a plain solve can settle in a state with the bias
-# off or a transconductor latched
-OPTRAN = "optran 0 0 0 50n 40u 10u"
 CODE_BITS = 5
 
 
@@ -105,7 +101,7 @@ def without_sar(lines):
 
 
 def dc_sources(lines):
-    """Independent sources without their transient functions, which the transient operating point would follow."""
+    """Independent sources without their transient functions, which ngspice's fallback transient operating point would follow."""
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
@@ -134,7 +130,7 @@ def run_ngspice(folder, name, lines):
 
 def ac_control(runs, dvdd):
     """One .ac sweep for each code, each written to its own file."""
-    lines = [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "save v(outp) v(outn)",
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "save v(outp) v(outn)",
              f"alter ven dc = {dvdd}", f"alter vreset dc = {dvdd}"]
     for name, code in runs:
         for bit in range(CODE_BITS):
