@@ -21,6 +21,10 @@ FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 VVP = "build/rtl/sar_cosim.vvp"
 SAR_INSTANCE = "xsar"
+
+# ngspice's fallback to a transient operating point runs for 100 us, because
+# its default 10 us leaves the common-mode loops unsettled at code 0
+OPTRAN = "optran 1 1 1 100n 100u 0"
 TRANSIENT = re.compile(r"\s(pwl|pulse|sin|exp)\s*\([^)]*\)", re.I)
 
 CODE_BITS = 5
@@ -130,7 +134,7 @@ def run_ngspice(folder, name, lines):
 
 def ac_control(runs, dvdd):
     """One .ac sweep for each code, each written to its own file."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "save v(outp) v(outn)",
+    lines = [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "save v(outp) v(outn)",
              f"alter ven dc = {dvdd}", f"alter vreset dc = {dvdd}"]
     for name, code in runs:
         for bit in range(CODE_BITS):

@@ -1,0 +1,24 @@
+# Operating point of the enabled circuit
+
+The cmfb, noise and thd benches and the .ac deck of the cal and cal_ramp benches start from the operating point of the whole circuit with en high.
+
+## What was seen
+
+Whole runs of `signoff run signoff/gertune.toml` gave results that changed from corner to corner with no circuit change behind them.
+
+| Run | Failure |
+|---|---|
+| plain solve | cal at fast: gain of 1.46e-08 at 1 kHz in the .ac at the code found, so the operating point was not the filter's |
+| plain solve | cmfb at slow: output common-mode error of 54.6 mV at code 0, against 0.21 mV in a single run of the same bench |
+| plain solve | cal_ramp at slow: the .ac gain never fell by 3 dB, after a singular matrix in an rppd of the cmfb and failed gmin and source stepping |
+| shunt of 1 Tohm at every node | cal at fast as above |
+| transient operating point, supplies ramped over 10 us, 50 ns step | cmfb at typical and fast: timestep too small |
+| the same with a 20 ns step | cmfb and cal at fast: timestep too small |
+
+## Cause
+
+The beta multiplier in biasgen has a second solution with no current. The start-up branch removes it in a transient, but a Newton solve that starts from zero volts can still end near it, and every cell's bias follows. ngspice's transient operating point is the power-up that avoids this, but with these models it stopped on a time step too small at some corners. Its fallback also follows each source's transient function at time zero, so with the supplies' pwl it found the circuit with no supply at all.
+
+## Fix
+
+Each of these benches gives the two bias lines a starting guess (`.nodeset v(xchip.vbn)=0.85 v(xchip.vbp)={vdd-1.0}`), and the .ac deck drops the sources' transient functions. A scratch solve of the cmfb bench at fast then gave the same operating point as a ramped power-up with a 10 ns step (vbn 0.8521 V, outputs 1.6091 V). The .ac deck also checks that the DC gain lies between 0.9 and 1.1 and stops otherwise, so an operating point that is not the filter's fails the run and never gives a figure.
