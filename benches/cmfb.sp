@@ -47,7 +47,7 @@ set num_threads=1
 
 * ngspice's fallback to a transient operating point runs for 100 us, because
 * its default 10 us leaves the common-mode loops unsettled at code 0
-optran 1 1 1 100n 100u 0
+optran 1 1 1 20n 100u 0
 set pmworst = 1000
 foreach k 1 2 3
   alter vp$k acmag = 1

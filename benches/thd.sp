@@ -42,7 +42,7 @@ set num_threads=1
 
 * ngspice's fallback to a transient operating point runs for 100 us, because
 * its default 10 us leaves the common-mode loops unsettled at code 0
-optran 1 1 1 100n 100u 0
+optran 1 1 1 20n 100u 0
 * every ac plot holds a node vector named dvdd, so the parameter is kept here
 set logic_high = "$&dvdd"
 

@@ -24,7 +24,7 @@ SAR_INSTANCE = "xsar"
 
 # ngspice's fallback to a transient operating point runs for 100 us, because
 # its default 10 us leaves the common-mode loops unsettled at code 0
-OPTRAN = "optran 1 1 1 100n 100u 0"
+OPTRAN = "optran 1 1 1 20n 100u 0"
 TRANSIENT = re.compile(r"\s(pwl|pulse|sin|exp)\s*\([^)]*\)", re.I)
 
 CODE_BITS = 5

@@ -57,4 +57,12 @@ The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 
 
 ## Not built yet
 
-NOTBUILT
+The following parts of the specification are not built yet, and each stands in signoff/pending with its reason.
+
+- The layout of the integrator (Magic Tcl from the kit's device generators, common-centroid quad), its DRC, LVS and extracted netlist in the filter. Every figure here is the schematic's, with junction areas and estimated wire loads.
+- The Python model of gain error, HD3, noise and residual fc error, with its calibration record over all codes, drift over temperature and 200-point yield, and the row model_agreement.
+- The SAR's stock OpenROAD flow, the rows sar_slack and sar_route, and the SAR as the kit's standard cells in the supply bench, which row idd_off needs.
+- The planted faults in the layout, in a block that moves a figure of the model, and in the SAR.
+- The runs at the crossings of the ranges outside CI, and the cal run at slow with the reset doubled.
+- The datasheet.
+- The project's own script for two of the kit's layout rules (LU.b and the wide-metal spacing). DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so this script is not written.
