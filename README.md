@@ -16,7 +16,32 @@ The transconductor is the antiphase common-source cell with current feedback. Mi
 
 ## Results
 
-RESULTS
+Every figure below is from `signoff run signoff/gertune.toml` of 2026-12-25 (SIGNOFF OPEN), simulated on the schematics with junction areas and estimated wire loads. The mismatch figures are five fixed-seed samples at typical. No figure is from a layout or from the model yet.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| fc after calibration (fc_trim) | 95 to 105 kHz | 99.44 kHz | 100.33 kHz | 100.80 kHz |
+| fc after calibration, mismatch | 95 to 105 kHz | 100.07 to 101.20 kHz | | |
+| fc at the nominal code 12, untrimmed | printed | 99.44 kHz | 83.33 kHz | 119.66 kHz |
+| enable to done (cal_time) | at most 40 us | 37.50 us | 38.50 us | 37.50 us |
+| THD, 400 mVpp at 10 kHz | at most -40 dBc | | -67.2 dBc | |
+| input noise, 1 Hz to 100 kHz, 70 C | at most 150 uVrms | | 63.6 uVrms | |
+| active supply current | at most 250 uA | 155.0 uA | | |
+| power-down current (idd_off) | at most 0.5 uA | | | pending |
+| power-down current of the analog blocks | at most 0.5 uA | | | 0.0049 uA (mismatch 0.0049) |
+| CMFB phase margin, worst of three loops | at least 55 deg | 66.9 deg | 67.8 deg | 66.0 deg |
+| bias start-up to 1 % | at most 5 us | 1.91 us | 2.13 us | 1.84 us |
+| Gm-versus-IB slope | 0.45 to 0.55 | 0.506 | 0.500 | 0.513 |
+| SAR testbench failures in Icarus | 0 | 0 | | |
+| Gm at code 12 | 6.75 to 7.45 uS | 7.15 uS | | |
+| code found | 4 to 24 at typical | 12 | 23 | 5 |
+| output common-mode error, code 0 / 31 | at most 1 mV | 0.23 / 0.09 mV | 0.21 / 0.08 mV | 0.28 / 0.11 mV |
+| fc after a calibration on a 100 us supply ramp | 95 to 105 kHz | 99.44 kHz | | |
+| fc after a 0.5 us en glitch, and restart to done | 95 to 105 kHz, 40 us | 99.44 kHz, 38.0 us | | |
+| comparator trip error on the ramp | within 0.5 % | -0.034 % | -0.004 % | -0.063 % |
+| preamplifier lag on the ramp | 5.1 to 10.1 ns | 6.94 ns | 7.53 ns | 6.39 ns |
+
+The code found at slow and fast comes from the same run's cal bench. The cal_ramp bench was also run once at slow and fast outside CI (`signoff sim signoff/gertune.toml cal_ramp --corner slow --samples 0`), which gave 100.33 kHz at code 23 and 100.80 kHz at code 5. The rows model_agreement, sar_slack, sar_route and idd_off are pending, as is every part listed below.
 
 ## Ports
 

@@ -21,4 +21,4 @@ The beta multiplier in biasgen has a second solution with no current. The start-
 
 ## Fix
 
-Each of these benches gives the two bias lines a starting guess (`.nodeset v(xchip.vbn)=0.85 v(xchip.vbp)={vdd-1.0}`), and the .ac deck drops the sources' transient functions. A scratch solve of the cmfb bench at fast then gave the same operating point as a ramped power-up with a 10 ns step (vbn 0.8521 V, outputs 1.6091 V). The .ac deck also checks that the DC gain lies between 0.9 and 1.1 and stops otherwise, so an operating point that is not the filter's fails the run and never gives a figure.
+Each of these benches gives the two bias lines a starting guess (`.nodeset v(xchip.vbn)=0.85 v(xchip.vbp)={vdd-1.0}`) and keeps ngspice's own order of Newton, gmin stepping and source stepping. Its fallback, the transient operating point, runs for 100 us in 20 ns steps (`optran 1 1 1 20n 100u 0`), because the default 10 us left the common-mode loops unsettled at code 0 (the 54.6 mV case) and 100 ns steps stopped on a time step too small in mismatch sample 5 at typical. The .ac deck also drops the sources' transient functions, which the fallback would otherwise follow, and checks that the DC gain lies between 0.9 and 1.1, so an operating point that is not the filter's fails the run and never gives a figure. With these changes the whole run gave every row a figure (cmfb at slow 0.21 mV at code 0, cal at fast 100.80 kHz, all five mismatch samples of cal).
