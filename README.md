@@ -41,6 +41,10 @@ Every figure below is from `signoff run signoff/gertune.toml` of 2026-12-25 (SIG
 | comparator trip error on the ramp | within 0.5 % | -0.034 % | -0.004 % | -0.063 % |
 | preamplifier lag on the ramp | 5.1 to 10.1 ns | 6.94 ns | 7.53 ns | 6.39 ns |
 
+![Filter response at typical](doc/fc_typical.png)
+
+doc/fc_typical.png is a copy of the plot that `make demo` writes (gertune/plot.py). At typical the SAR finds the nominal code 12, so both curves lie on each other.
+
 The code found at slow and fast comes from the same run's cal bench. The cal_ramp bench was also run once at slow and fast outside CI (`signoff sim signoff/gertune.toml cal_ramp --corner slow --samples 0`), which gave 100.33 kHz at code 23 and 100.80 kHz at code 5. The rows model_agreement, sar_slack, sar_route and idd_off are pending, as is every part listed below.
 
 ## Ports
