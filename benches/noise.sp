@@ -42,67 +42,9 @@ set num_threads=1
 * ngspice's fallback to a transient operating point runs for 100 us, because
 * its default 10 us leaves the common-mode loops unsettled at code 0
 optran 1 1 1 20n 100u 0
-* every ac plot holds a node vector named dvdd, so the parameter is kept here
-set logic_high = "$&dvdd"
 
-* trim search on the -3 dB frequency
-* the pass with bit 0 only measures code 0, so that fc_below always holds the
-* response at the code kept and fc_above the one at the code above it
-set code = 0
-set fc_below = 0
-set fc_above = 1e12
-foreach bit 0 16 8 4 2 1
-  let trial = $code + $bit
-  set trial = "$&trial"
-  let rest = trial
-  foreach position 4 3 2 1 0
-    let level = floor(rest/2^$position)
-    let rest = rest - level*2^$position
-    let volts = level*$logic_high
-    alter vcode$position dc = $&volts
-  end
-
-  ac dec 100 1k 300k
-  let gain = db(v(outp) - v(outn))
-  let edge = gain[0] - 10*log10(2)
-  let fc_search = -1
-  meas ac fc_search when gain=edge
-  if fc_search < 0
-    echo "no -3 dB point at code $trial"
-    quit 1
-  end
-
-  if $bit = 0
-    set fc_below = "$&fc_search"
-  else
-    if fc_search < 100e3
-      set code = $trial
-      set fc_below = "$&fc_search"
-    else
-      set fc_above = "$&fc_search"
-    end
-  end
-end
-
-* nearer of the code kept and the one above
-let miss_below = abs($fc_below - 100e3)
-let miss_above = abs($fc_above - 100e3)
-let trial = $code
-let trim_fc_khz = $fc_below/1e3
-if miss_above < miss_below
-  let trial = $code + 1
-  let trim_fc_khz = $fc_above/1e3
-end
-let trim_code = trial
-print trim_code trim_fc_khz
-
-let rest = trial
-foreach position 4 3 2 1 0
-  let level = floor(rest/2^$position)
-  let rest = rest - level*2^$position
-  let volts = level*$logic_high
-  alter vcode$position dc = $&volts
-end
+* trim search on the -3 dB frequency, nearest code to 100 kHz
+source benches/trim_search.ngs
 
 * the spectrum plot is the one before the integrated totals
 noise v(outp, outn) vsig dec 50 1 100k

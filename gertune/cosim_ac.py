@@ -17,6 +17,7 @@ from pathlib import Path
 from gertune.measure import fc_3db
 from gertune.post import read_wrdata
 
+ERROR = re.compile(r"^\s*error\b", re.I)
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 VVP = "build/rtl/sar_cosim.vvp"
@@ -124,6 +125,11 @@ def run_ngspice(folder, name, lines):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {name}.log")
+
+    # ngspice goes on after many errors with exit status 0
+    errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
+    if errors:
+        raise BenchError(f"ngspice reported {errors[0]!r} on {deck.name}, see {name}.log")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)

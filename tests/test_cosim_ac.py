@@ -43,3 +43,30 @@ def test_sources_lose_their_transient_functions():
                         "xrp a b 0 rppd w=1u l=3.5u b=0"])
     assert lines == ["vavdd avdd 0 dc {vdd}", "ven ens 0 dc 0", "vsp sp vcm dc 0 ac 0.5",
                      "xrp a b 0 rppd w=1u l=3.5u b=0"]
+
+
+def test_an_error_line_fails_the_run(tmp_path, monkeypatch):
+    import subprocess
+
+    from gertune.cosim_ac import run_ngspice
+
+    def fake_run(*args, **kwargs):
+        log = "cal_code = 1.2e+01\nError: no such vector outp\n"
+        return subprocess.CompletedProcess(args, 0, stdout=log, stderr="")
+
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    with pytest.raises(BenchError, match="no such vector outp"):
+        run_ngspice(tmp_path, "ac", ["title", ".end"])
+
+
+def test_figures_are_read_from_the_log(tmp_path, monkeypatch):
+    import subprocess
+
+    from gertune.cosim_ac import run_ngspice
+
+    def fake_run(*args, **kwargs):
+        log = "tdone = 4.05e-05 targ= 4.05e-05\ncal_time_us = 3.75e+01\ncal_code = 1.2e+01\n"
+        return subprocess.CompletedProcess(args, 0, stdout=log, stderr="")
+
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    assert run_ngspice(tmp_path, "transient", ["title", ".end"]) == {"cal_time_us": 37.5, "cal_code": 12.0}
