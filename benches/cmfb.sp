@@ -2,6 +2,7 @@ cmfb loop stability by tian's probe in place, and output common-mode error
 .include circuits/filter.spice
 .include circuits/replica.spice
 .include circuits/gertune_analog.spice
+.csparam dvdd={dvdd}
 
 * supplies and reference
 vavdd avdd 0 {vdd}
@@ -48,71 +49,81 @@ set num_threads=1
 * ngspice's fallback to a transient operating point runs for 100 us, because
 * its default 10 us leaves the common-mode loops unsettled at code 0
 optran 1 1 1 20n 100u 0
+
+* every plot holds a node vector named dvdd, so the parameter is kept here
+set logic_high = "$&dvdd"
 set pmworst = 1000
-foreach k 1 2 3
-  alter vp$k acmag = 1
-  alter ip$k acmag = 0
-  ac dec 20 100 1e9
-  set vplot = $curplot
-  alter vp$k acmag = 0
-  alter ip$k acmag = 1
-  ac dec 20 100 1e9
-  let vinj = {$vplot}.v(cmo$k)
-  let iinj = {$vplot}.i(vp$k)
-  let vcur = v(cmo$k)
-  let icur = i(vp$k)
-  let tloop = -1/(1 - 1/(2*(iinj*vcur - vinj*icur) + vinj + icur))
-  let tdb = db(tloop)
-  let tph = 180/pi*cph(tloop)
+foreach code 0 16 31
+  let rest = $code
+  foreach position 4 3 2 1 0
+    let level = floor(rest/2^$position)
+    let rest = rest - level*2^$position
+    let volts = level*$logic_high
+    alter vc$position dc = $&volts
+  end
 
-  * a failed meas keeps the value of the loop before, so start from values no loop can give
-  let fu = -1
-  meas ac fu when tdb=0
-  if fu < 0
-    echo "loop $k: no crossover"
-    quit 1
-  end
-  let phu = 1e9
-  meas ac phu find tph at=fu
-  if phu > 1e8
-    echo "loop $k: no phase at crossover"
-    quit 1
-  end
-  let pm = 180 + phu
-  let tdc = tdb[0]
-  echo "loop $k crossover $&fu Hz phase margin $&pm deg, dc loop gain $&tdc dB"
-  let worst = $pmworst
-  if pm < worst
-    set pmworst = "$&pm"
-  end
-  alter ip$k acmag = 0
-end
-let pm_deg = $pmworst
-print pm_deg
-
-* output common-mode error of the three integrators at both ends of the code range
-op
-let dv = v(dvdd)
-set dv = "$&dv"
-foreach code 0 31
-  if $code = 0
-    set figure = cm_error_code0_mv
-    alter vc4 dc = 0
-  else
-    set figure = cm_error_code31_mv
-    alter vc4 dc = $dv
-    alter vc3 dc = $dv
-    alter vc2 dc = $dv
-    alter vc1 dc = $dv
-    alter vc0 dc = $dv
-  end
+  * the enabled operating point, checked before anything is measured
   op
   let err = vector(3)
   let err[0] = abs((v(xchip.xfilter.v1p) + v(xchip.xfilter.v1n))/2 - v(vcm))
   let err[1] = abs((v(outp) + v(outn))/2 - v(vcm))
   let err[2] = abs((v(xchip.xreplica.rampp) + v(xchip.xreplica.rampn))/2 - v(vcm))
   let worst_mv = 1000*vecmax(err)
-  echo "$figure = $&worst_mv"
+  let vbn_op = v(xchip.vbn)
+  let vbp_drop = v(avdd) - v(xchip.vbp)
+  echo "code $code: output common-mode error $&worst_mv mV, vbn $&vbn_op V, avdd - vbp $&vbp_drop V"
+  if (abs(v(vcm) - 1.65) > 0.05) | (vbn_op < 0.5) | (vbn_op > 1.5) | (vbp_drop < 0.5) | (vbp_drop > 1.5)
+    echo "code $code: the bias lines or vcm are not at the enabled operating point"
+    quit 1
+  end
+  if worst_mv > 50
+    echo "code $code: an integrator's output common mode is not held at vcm"
+    quit 1
+  end
+  set cm_error_code$code = "$&worst_mv"
+
+  foreach k 1 2 3
+    alter vp$k acmag = 1
+    alter ip$k acmag = 0
+    ac dec 20 100 1e9
+    set vplot = $curplot
+    alter vp$k acmag = 0
+    alter ip$k acmag = 1
+    ac dec 20 100 1e9
+    let vinj = {$vplot}.v(cmo$k)
+    let iinj = {$vplot}.i(vp$k)
+    let vcur = v(cmo$k)
+    let icur = i(vp$k)
+    let tloop = -1/(1 - 1/(2*(iinj*vcur - vinj*icur) + vinj + icur))
+    let tdb = db(tloop)
+    let tph = 180/pi*cph(tloop)
+
+    * a failed meas keeps the value of the loop before, so start from values no loop can give
+    let fu = -1
+    meas ac fu when tdb=0
+    if fu < 0
+      echo "code $code loop $k: no crossover"
+      quit 1
+    end
+    let phu = 1e9
+    meas ac phu find tph at=fu
+    if phu > 1e8
+      echo "code $code loop $k: no phase at crossover"
+      quit 1
+    end
+    let pm = 180 + phu
+    let tdc = tdb[0]
+    echo "code $code loop $k: crossover $&fu Hz, phase margin $&pm deg, dc loop gain $&tdc dB"
+    let worst = $pmworst
+    if pm < worst
+      set pmworst = "$&pm"
+    end
+    alter ip$k acmag = 0
+  end
 end
+let pm_deg = $pmworst
+let cm_error_code0_mv = $cm_error_code0
+let cm_error_code31_mv = $cm_error_code31
+print pm_deg cm_error_code0_mv cm_error_code31_mv
 .endc
 .end

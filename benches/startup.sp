@@ -22,12 +22,18 @@ xbias2 en2 enb2 vbp2 vbn2 ready2 avdd2 0 biasgen
 .subckt bias_loads vbp vbn avdd vss
 
 * cal_dac units and the comparator's preamplifier loads
-xdped vss vbp avdd avdd sg13_hv_pmos w=12.4u l=17.9u ng=12
-xdu4 vss vbp avdd avdd sg13_hv_pmos w=16u l=17.9u ng=16
-xdu3 vss vbp avdd avdd sg13_hv_pmos w=8u l=17.9u ng=8
-xdu2 vss vbp avdd avdd sg13_hv_pmos w=4u l=17.9u ng=4
-xdu1 vss vbp avdd avdd sg13_hv_pmos w=2u l=17.9u ng=2
-xdu0 vss vbp avdd avdd sg13_hv_pmos w=1u l=17.9u ng=1
+xdped_d vss vbp dped_m avdd sg13_hv_pmos w=12.4u l=8.95u ng=12
+xdped_s dped_m vbp avdd avdd sg13_hv_pmos w=12.4u l=8.95u ng=12
+xdu4_d vss vbp du4_m avdd sg13_hv_pmos w=16u l=8.95u ng=16
+xdu4_s du4_m vbp avdd avdd sg13_hv_pmos w=16u l=8.95u ng=16
+xdu3_d vss vbp du3_m avdd sg13_hv_pmos w=8u l=8.95u ng=8
+xdu3_s du3_m vbp avdd avdd sg13_hv_pmos w=8u l=8.95u ng=8
+xdu2_d vss vbp du2_m avdd sg13_hv_pmos w=4u l=8.95u ng=4
+xdu2_s du2_m vbp avdd avdd sg13_hv_pmos w=4u l=8.95u ng=4
+xdu1_d vss vbp du1_m avdd sg13_hv_pmos w=2u l=8.95u ng=2
+xdu1_s du1_m vbp avdd avdd sg13_hv_pmos w=2u l=8.95u ng=2
+xdu0_d vss vbp du0_m avdd sg13_hv_pmos w=1u l=8.95u ng=1
+xdu0_s du0_m vbp avdd avdd sg13_hv_pmos w=1u l=8.95u ng=1
 xcpa vss vbp avdd avdd sg13_hv_pmos w=4u l=8u
 xcpb vss vbp avdd avdd sg13_hv_pmos w=4u l=8u
 

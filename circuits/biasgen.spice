@@ -18,7 +18,15 @@ xr7 r6 r7 vss rppd w=0.5u l=32.5u b=0
 xr8 r7 vss vss rppd w=0.5u l=32.5u b=0
 
 * start-up
-xmu sg enb avdd avdd sg13_hv_pmos w=0.5u l=80u
+* weak pull-up in eight 10 um segments
+xmu_1 sg enb mu1 avdd sg13_hv_pmos w=0.5u l=10u
+xmu_2 mu1 enb mu2 avdd sg13_hv_pmos w=0.5u l=10u
+xmu_3 mu2 enb mu3 avdd sg13_hv_pmos w=0.5u l=10u
+xmu_4 mu3 enb mu4 avdd sg13_hv_pmos w=0.5u l=10u
+xmu_5 mu4 enb mu5 avdd sg13_hv_pmos w=0.5u l=10u
+xmu_6 mu5 enb mu6 avdd sg13_hv_pmos w=0.5u l=10u
+xmu_7 mu6 enb mu7 avdd sg13_hv_pmos w=0.5u l=10u
+xmu_8 mu7 enb avdd avdd sg13_hv_pmos w=0.5u l=10u
 xmd sg vbn vss vss sg13_hv_nmos w=2u l=8u
 xms vbp sg vbn vss sg13_hv_nmos w=1u l=2u
 
@@ -70,7 +78,8 @@ xoffr rd enb vss vss sg13_hv_nmos w=1u l=1u
 * the current within about 0.5 %, and its short mirror keeps the charge that moves
 * as it enters triode off vbp
 xmrp rd vbp avdd avdd sg13_hv_pmos w=0.5u l=2u
-xmrn rd vbn vss vss sg13_hv_nmos w=1u l=16u
+xmrn_d rd vbn mrn vss sg13_hv_nmos w=1u l=8u
+xmrn_s mrn vbn vss vss sg13_hv_nmos w=1u l=8u
 xcr rd vss cap_cmim w=19.5u l=19.5u
 xi1p rb rd avdd avdd sg13_hv_pmos w=1u l=2u
 xi1n rb rd vss vss sg13_hv_nmos w=0.5u l=2u

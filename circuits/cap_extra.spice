@@ -2,25 +2,39 @@
 .subckt cap_extra outp outn vbn avdd vss
 
 * second floating capacitance, equal to the integrator's own
-xc1 outp outn cap_cmim w=33.6u l=33.6u
-xc2 outn outp cap_cmim w=33.6u l=33.6u
+xc1a outp outn cap_cmim w=23.76u l=23.76u
+xc1b outp outn cap_cmim w=23.76u l=23.76u
+xc2a outn outp cap_cmim w=23.76u l=23.76u
+xc2b outn outp cap_cmim w=23.76u l=23.76u
 
 * three dummy transconductor inputs; with the second integrator's gm_a input
 * the first integrator carries twice the replica's gate load
-xd1 avdd outp sd1 vss sg13_hv_nmos w=4.2u l=14.2u
-xd2 avdd outp sd1 vss sg13_hv_nmos w=4.2u l=14.2u
-xd3 avdd outn sd1 vss sg13_hv_nmos w=4.2u l=14.2u
-xd4 avdd outn sd1 vss sg13_hv_nmos w=4.2u l=14.2u
+xd1_d avdd outp d1 vss sg13_hv_nmos w=4.2u l=7.1u
+xd1_s d1 outp sd1 vss sg13_hv_nmos w=4.2u l=7.1u
+xd2_d avdd outp d2 vss sg13_hv_nmos w=4.2u l=7.1u
+xd2_s d2 outp sd1 vss sg13_hv_nmos w=4.2u l=7.1u
+xd3_d avdd outn d3 vss sg13_hv_nmos w=4.2u l=7.1u
+xd3_s d3 outn sd1 vss sg13_hv_nmos w=4.2u l=7.1u
+xd4_d avdd outn d4 vss sg13_hv_nmos w=4.2u l=7.1u
+xd4_s d4 outn sd1 vss sg13_hv_nmos w=4.2u l=7.1u
 xd5 sd1 vbn vss vss sg13_hv_nmos w=4u l=8u
-xd6 avdd outp sd2 vss sg13_hv_nmos w=4.2u l=14.2u
-xd7 avdd outp sd2 vss sg13_hv_nmos w=4.2u l=14.2u
-xd8 avdd outn sd2 vss sg13_hv_nmos w=4.2u l=14.2u
-xd9 avdd outn sd2 vss sg13_hv_nmos w=4.2u l=14.2u
+xd6_d avdd outp d6 vss sg13_hv_nmos w=4.2u l=7.1u
+xd6_s d6 outp sd2 vss sg13_hv_nmos w=4.2u l=7.1u
+xd7_d avdd outp d7 vss sg13_hv_nmos w=4.2u l=7.1u
+xd7_s d7 outp sd2 vss sg13_hv_nmos w=4.2u l=7.1u
+xd8_d avdd outn d8 vss sg13_hv_nmos w=4.2u l=7.1u
+xd8_s d8 outn sd2 vss sg13_hv_nmos w=4.2u l=7.1u
+xd9_d avdd outn d9 vss sg13_hv_nmos w=4.2u l=7.1u
+xd9_s d9 outn sd2 vss sg13_hv_nmos w=4.2u l=7.1u
 xd10 sd2 vbn vss vss sg13_hv_nmos w=4u l=8u
-xd11 avdd outp sd3 vss sg13_hv_nmos w=4.2u l=14.2u
-xd12 avdd outp sd3 vss sg13_hv_nmos w=4.2u l=14.2u
-xd13 avdd outn sd3 vss sg13_hv_nmos w=4.2u l=14.2u
-xd14 avdd outn sd3 vss sg13_hv_nmos w=4.2u l=14.2u
+xd11_d avdd outp d11 vss sg13_hv_nmos w=4.2u l=7.1u
+xd11_s d11 outp sd3 vss sg13_hv_nmos w=4.2u l=7.1u
+xd12_d avdd outp d12 vss sg13_hv_nmos w=4.2u l=7.1u
+xd12_s d12 outp sd3 vss sg13_hv_nmos w=4.2u l=7.1u
+xd13_d avdd outn d13 vss sg13_hv_nmos w=4.2u l=7.1u
+xd13_s d13 outn sd3 vss sg13_hv_nmos w=4.2u l=7.1u
+xd14_d avdd outn d14 vss sg13_hv_nmos w=4.2u l=7.1u
+xd14_s d14 outn sd3 vss sg13_hv_nmos w=4.2u l=7.1u
 xd15 sd3 vbn vss vss sg13_hv_nmos w=4u l=8u
 
 * twice the replica's 0.5 pF load, as two copies of its capacitor

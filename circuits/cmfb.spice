@@ -20,9 +20,24 @@ xm8 cmo x avdd avdd sg13_hv_pmos w=8u l=8u
 * cc returns to the mirror gate instead of ground. its current is mirrored back into
 * cmo, which doubles its effect, and x sits within 0.2 V of cmo, so cc starts close
 * to its working charge at enable.
-xrz cmo z vss rppd w=0.5u l=660u b=0
-* bottom plate on the low-impedance side
-xcc z x cap_cmim w=60u l=60u
+* rz is twelve straight 55 um pieces joined in metal
+xrz1 cmo rz1 vss rppd w=0.5u l=55u b=0
+xrz2 rz1 rz2 vss rppd w=0.5u l=55u b=0
+xrz3 rz2 rz3 vss rppd w=0.5u l=55u b=0
+xrz4 rz3 rz4 vss rppd w=0.5u l=55u b=0
+xrz5 rz4 rz5 vss rppd w=0.5u l=55u b=0
+xrz6 rz5 rz6 vss rppd w=0.5u l=55u b=0
+xrz7 rz6 rz7 vss rppd w=0.5u l=55u b=0
+xrz8 rz7 rz8 vss rppd w=0.5u l=55u b=0
+xrz9 rz8 rz9 vss rppd w=0.5u l=55u b=0
+xrz10 rz9 rz10 vss rppd w=0.5u l=55u b=0
+xrz11 rz10 rz11 vss rppd w=0.5u l=55u b=0
+xrz12 rz11 z vss rppd w=0.5u l=55u b=0
+* cc is four 30 um units, bottom plate on the low-impedance side
+xcca z x cap_cmim w=30u l=30u
+xccb z x cap_cmim w=30u l=30u
+xccc z x cap_cmim w=30u l=30u
+xccd z x cap_cmim w=30u l=30u
 
 * power-down
 xm9 cmo en avdd avdd sg13_hv_pmos w=1u l=1u

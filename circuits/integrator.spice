@@ -6,8 +6,11 @@ xgmb inb_p inb_n outp outn ibb cmi vcm en enb avdd vss gm_cell
 xcmfb outp outn vcm cmo en enb vbn avdd vss cmfb
 
 * floating capacitance in two antiparallel halves, so the bottom plates load both sides alike
-xc1 outp outn cap_cmim w=33.6u l=33.6u
-xc2 outn outp cap_cmim w=33.6u l=33.6u
+* each half is two units inside the generator's 30 um, placed on the diagonals of a 2 x 2 array
+xc1a outp outn cap_cmim w=23.76u l=23.76u
+xc1b outp outn cap_cmim w=23.76u l=23.76u
+xc2a outn outp cap_cmim w=23.76u l=23.76u
+xc2b outn outp cap_cmim w=23.76u l=23.76u
 
 * wire loads
 xc3 outp vss cparasitic c=20f
