@@ -42,7 +42,4 @@ xccd z x cap_cmim w=30u l=30u
 * power-down
 xm9 cmo en avdd avdd sg13_hv_pmos w=1u l=1u
 xm10 x en avdd avdd sg13_hv_pmos w=1u l=1u
-
-xc1 cmo vss cparasitic c=10f
-xc2 z vss cparasitic c=5f
 .ends

@@ -79,19 +79,4 @@ xm11n outn cmi avdd avdd sg13_hv_pmos w=1u l=4u
 xm12 d4 en avdd avdd sg13_hv_pmos w=1u l=1u
 xm13 d6 enb vss vss sg13_hv_nmos w=1u l=1u
 xm14 ib enb vss vss sg13_hv_nmos w=1u l=1u
-
-* wire loads
-xc1 s vss cparasitic c=15f
-xc2 d4 vss cparasitic c=10f
-xc3 d6 vss cparasitic c=5f
-xc4 outp vss cparasitic c=8f
-xc5 outn vss cparasitic c=8f
-xc6 s1a vss cparasitic c=2f
-xc7 s1b vss cparasitic c=2f
-xc8 s2a vss cparasitic c=2f
-xc9 s2b vss cparasitic c=2f
-xc10 s3a vss cparasitic c=2f
-xc11 s3b vss cparasitic c=2f
-xc12 s3c vss cparasitic c=2f
-xc13 s3d vss cparasitic c=2f
 .ends

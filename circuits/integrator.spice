@@ -11,9 +11,4 @@ xc1a outp outn cap_cmim w=23.76u l=23.76u
 xc1b outp outn cap_cmim w=23.76u l=23.76u
 xc2a outn outp cap_cmim w=23.76u l=23.76u
 xc2b outn outp cap_cmim w=23.76u l=23.76u
-
-* wire loads
-xc3 outp vss cparasitic c=20f
-xc4 outn vss cparasitic c=20f
-xc5 cmi vss cparasitic c=5f
 .ends
