@@ -12,11 +12,13 @@ VVP = vvp -n
 # edge-sensitive path, so the log is kept and filtered
 IVERILOG_NOISE = sorry: ifnone with an edge-sensitive path
 
-.PHONY: all deps demo test sar-test sar-figures clean-rtl
+.PHONY: all deps demo test sar-test sar-figures clean-rtl layout layout-png
 
 all: build/rtl/sar_cosim.vvp
 
 PYTHON = python3
+PYTHON_EXE ?= python3
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CAL_RUN = build/signoff/gertune.sim.cal/spec/cal/typical
 
 deps:
@@ -57,3 +59,15 @@ sar-figures: build/rtl/sar_tb.vvp
 
 clean-rtl:
 	rm -rf build/rtl
+
+# the integrator drawn from the kit's generators; magic reads stdin after a
+# failing script, so it is given none and the GDS is checked instead
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/integrator.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/integrator.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/mark_resistors.py build/layout/integrator.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_integrator.py build/layout/integrator.gds doc/integrator_layout.png

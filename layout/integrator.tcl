@@ -382,3 +382,215 @@ foreach {net keys} {s {k0/s k1/s k2/s}  d6 {k2/d6 k3/d6}  d4 {k2/d4 k3/d4}} {
 }
 set transconductor_width [expr {$x + 1.0}]
 draw_lanes
+
+# integrator top: gm_a, gm_b mirrored about the centre line, the cmfb between them
+
+load integrator -silent
+box 0 0 0 0
+
+proc place_transconductor {name centre mirrored} {
+    global spine_x
+    box 0 0 0 0
+    getcell transconductor
+    identify $name
+    if {$mirrored} { sideways }
+    lassign [terminal $name/outp] x y
+    set target [expr {$mirrored ? 2 * $centre - $spine_x(outp) : $spine_x(outp)}]
+    select cell $name
+    move right [format %.3fum [expr {$target - $x}]]
+    move up [format %.3fum [expr {-$y}]]
+    select clear
+}
+
+set centre [expr {$transconductor_width + 29.0}]
+place_transconductor gm_a $centre 0
+place_transconductor gm_b $centre 1
+
+set y [channel t -8.8 {vss avdd en enb vcm cmi vbn outn outp}]
+foreach name {gm_a gm_b} {
+    foreach net {vss avdd en enb vcm cmi outn outp} {
+        lassign [terminal $name/$net] x y
+        wire metal4 $x $y $x $lane(t/$net)
+        via via3 $x $lane(t/$net)
+        lappend lane_extent(t/$net) $x
+    }
+}
+foreach {port name net} {ina_p gm_a inp  ina_n gm_a inn  iba gm_a ib
+                         inb_p gm_b inp  inb_n gm_b inn  ibb gm_b ib} {
+    lassign [terminal $name/$net] x y
+    wire metal4 $x [expr {$y - 0.3}] $x $y
+    label_at $port metal4 $x [expr {$y - 0.3}]
+}
+
+# cmfb amplifier
+# the input pairs sit mirrored about the centre line, with the vcm devices inside
+
+set y [channel c0 0 {vbn vss}]
+mos cm_m1 $nmos [expr {$centre - 9.4}] $y 3 8
+mos cm_m2 $nmos $centre $y 3 8
+set y [channel c1 [expr {$y + 4.18}] {ta tb vss outp vcm outn}]
+set column 0
+foreach name {cm_m3 cm_m4 cm_m6 cm_m5} {
+    mos $name $nmos [expr {$centre - 22.8 + 11.4 * $column}] $y 10 10
+    incr column
+}
+set y [channel c2 [expr {$y + 11.18}] {x cmo en avdd}]
+mos cm_m7 $pmos [expr {$centre - 9.4}] $y 8 8
+mos cm_m8 $pmos $centre $y 8 8
+mos cm_m10 $pmos [expr {$centre - 12.8}] $y 1 1
+mos cm_m9 $pmos [expr {$centre + 10.4}] $y 1 1
+
+foreach {name tail} {cm_m1 ta cm_m2 tb} {
+    bridge $name 1
+    tap [strip $name 0] [middle $name] c1/$tail
+    tap [gate_x $name] [gate_bottom $name] c0/vbn
+}
+tap [expr {[geometry cm_m1 x] - 0.1}] [expr {[geometry cm_m1 y] + 1.0}] c0/vss {via1 via2 via3}
+foreach {name drain tail gate} {cm_m3 x ta outp  cm_m4 cmo ta vcm  cm_m6 cmo tb vcm  cm_m5 x tb outn} {
+    tap [strip $name 0] [middle $name] c2/$drain
+    tap [strip $name 1] [middle $name] c1/$tail
+    tap [gate_x $name] [gate_bottom $name] c1/$gate
+}
+tap [expr {[geometry cm_m3 x] - 0.1}] [expr {[geometry cm_m3 y] + 1.5}] c1/vss {via1 via2 via3}
+foreach {name drain gate} {cm_m7 x x  cm_m8 cmo x  cm_m10 x en  cm_m9 cmo en} {
+    bridge $name 1
+    tap [strip $name 0] [middle $name] c2/$drain
+    tap [gate_x $name] [gate_bottom $name] c2/$gate
+}
+set y [expr {[geometry cm_m9 y] + 1.09}]
+rect metal1 [expr {[geometry cm_m10 x] + 2.4}] [expr {$y - 0.2}] [geometry cm_m7 x] [expr {$y + 0.2}]
+rect metal1 [expr {[geometry cm_m8 x] + 9.4}] [expr {$y - 0.2}] [geometry cm_m9 x] [expr {$y + 0.2}]
+tap [expr {[geometry cm_m8 x] + 9.42}] [middle cm_m8] c2/avdd {via1 via2 via3}
+
+# capacitors
+# a tab carries a plate out of the array: metal5 for the bottom plate, topmetal1
+# with a topvia1 down to metal5 for the top plate, then via4 to metal4
+
+proc capacitor {name x y size} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    set params [dict merge [sg13g2::cap_cmim_defaults] [list w $size l $size]]
+    magic::gencell sg13g2::cap_cmim $name {*}$params
+    terminal $name/C1
+}
+
+proc plate_tab {centre half side length plate} {
+    lassign $centre cx cy
+    switch $side {
+        down  { set dx 0; set dy -1 }
+        up    { set dx 0; set dy 1 }
+        left  { set dx -1; set dy 0 }
+        right { set dx 1; set dy 0 }
+    }
+    set edge_x [expr {$cx + $dx * ($half + 0.6)}]
+    set edge_y [expr {$cy + $dy * ($half + 0.6)}]
+    set end_x [expr {$edge_x + $dx * $length}]
+    set end_y [expr {$edge_y + $dy * $length}]
+    set across_x [expr {$dx == 0 ? 1.0 : 0}]
+    set across_y [expr {$dy == 0 ? 1.0 : 0}]
+    set pad_x [expr {$end_x - $dx * 1.0}]
+    set pad_y [expr {$end_y - $dy * 1.0}]
+    if {$plate eq "bottom"} {
+        rect metal5 [expr {$edge_x - $dx * 0.6 - $across_x}] [expr {$edge_y - $dy * 0.6 - $across_y}] \
+            [expr {$end_x + $across_x}] [expr {$end_y + $across_y}]
+    } else {
+        rect metal6 [expr {$edge_x - $dx * 1.4 - $across_x}] [expr {$edge_y - $dy * 1.4 - $across_y}] \
+            [expr {$end_x + $across_x}] [expr {$end_y + $across_y}]
+        via via5 $pad_x $pad_y 1.4
+    }
+    via via4 $pad_x $pad_y
+    list $pad_x $pad_y
+}
+
+# integrating capacitance: the two halves antiparallel on the diagonals of a 2 x 2 array
+
+set unit 23.76
+set half [expr {$unit / 2.0}]
+set pitch [expr {$unit + 1.2 + 2.0}]
+set array_right [expr {$centre - 35.0}]
+set array_left [expr {$array_right - 2 * ($unit + 1.2) - 2.0}]
+set array_top -12.0
+set array_bottom [expr {$array_top - 2 * ($unit + 1.2) - 2.0}]
+foreach {name column row} {c1a 0 0  c1b 1 1  c2a 1 0  c2b 0 1} {
+    set centre_of($name) [capacitor $name [expr {$array_left + $column * $pitch}] \
+        [expr {$array_bottom + $row * $pitch}] $unit]
+}
+channel b [expr {$array_bottom - 6.2}] {outn outp}
+foreach {name side length plate key} {
+    c1a down 3 top b/outp    c2a down 3 top b/outn
+    c1b up 3 top t/outp      c2b up 3 top t/outn
+    c1a left 3 bottom b/outn c2b left 5 bottom t/outp
+    c2a right 3 bottom b/outp c1b right 5 bottom t/outn} {
+    lassign [plate_tab $centre_of($name) $half $side $length $plate] x y
+    tap $x $y $key {}
+}
+spine outp [expr {$array_left - 7.0}] {b/outp t/outp}
+spine outn [expr {$array_left - 8.0}] {b/outn t/outn}
+
+# rz, twelve straight pieces joined in metal2 at alternate ends
+
+set rz_top -12.5
+set rz_left [expr {$centre - 27.1}]
+for {set k 0} {$k < 12} {incr k} {
+    resistor rz$k [expr {$rz_left + 1.5 * $k}] -80 0.5 55
+}
+lassign [terminal rz0/R1] x y
+select cell rz0
+for {set k 1} {$k < 12} {incr k} { select more cell rz$k }
+move right [format %.3fum [expr {$rz_left - $x}]]
+move up [format %.3fum [expr {$rz_top - $y}]]
+select clear
+for {set k 0} {$k < 11} {incr k} {
+    set end [expr {$k % 2 == 0 ? "R2" : "R1"}]
+    lassign [terminal rz$k/$end] x1 y1
+    lassign [terminal rz[expr {$k + 1}]/$end] x2 y2
+    wire metal2 $x1 $y1 $x2 $y2 0.3
+}
+
+# compensation capacitor, four units with their plates joined, beside the array
+
+set unit 30.0
+set half [expr {$unit / 2.0}]
+set pitch [expr {$unit + 1.2 + 2.0}]
+set cc_left [expr {$centre + 29.0}]
+set cc_bottom [expr {-12.0 - 2 * ($unit + 1.2) - 2.0}]
+foreach {name column row} {cca 0 0  ccb 1 0  ccc 0 1  ccd 1 1} {
+    set centre_of($name) [capacitor $name [expr {$cc_left + $column * $pitch}] \
+        [expr {$cc_bottom + $row * $pitch}] $unit]
+}
+foreach {first second} {cca ccb  ccc ccd  cca ccc  ccb ccd} {
+    lassign $centre_of($first) x1 y1
+    lassign $centre_of($second) x2 y2
+    wire metal5 $x1 $y1 $x2 $y2 10.0
+    wire metal6 $x1 $y1 $x2 $y2 10.0
+}
+lassign [plate_tab $centre_of(ccc) $half left 2.9 bottom] x y
+spine x $x {c2/x} $y
+lassign [plate_tab $centre_of(cca) $half left 5.0 top] x y
+lassign [terminal rz11/R1] x_rz y_rz
+wire metal4 $x $y $x_rz $y
+wire metal4 $x_rz $y $x_rz $y_rz
+via {via2 via3} $x_rz $y_rz
+
+# cmfb lines down to the shared channel
+
+lassign [terminal rz0/R1] x y
+via {via2 via3} $x $y
+spine cmo $x {c2/cmo} $y
+foreach {net offset keys} {
+    outp -24.7 {c1/outp t/outp}  vcm -25.5 {c1/vcm t/vcm}  vss -26.3 {c0/vss c1/vss t/vss}
+    outn 24.7 {c1/outn t/outn}  en 25.5 {c2/en t/en}  avdd 26.3 {c2/avdd t/avdd}} {
+    spine $net [expr {$centre + $offset}] $keys
+}
+
+# ports
+
+foreach net {outp outn vcm cmi en enb avdd vss} {
+    lassign [terminal gm_a/$net] x y
+    label_at $net metal3 $x $lane(t/$net)
+}
+label_at vbn metal3 [gate_x cm_m1] $lane(c0/vbn)
+draw_lanes
+
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
