@@ -101,7 +101,7 @@ proc gate_strap {name} {
     wire metal3 [finger_x $name 0] $y [finger_x $name [expr {[geometry $name nf] - 1}]] $y
 }
 
-# series segments: the inner strips of two neighbours joined in metal2 over the shared ring
+# series segments joined in metal2 over their shared ring
 proc jumper {left right} {
     set y [middle $left]
     wire metal2 [last_strip $left] $y [strip $right 0] $y
@@ -192,7 +192,6 @@ set copy_pitch 9.4
 set sink_pitch 17.78
 
 set y [channel k0 0 {ib s}]
-set y_sink $y
 foreach {row names} {0 {sink_dummy_1 m9a_d m9a_s m8_d m9b_d m9b_s sink_dummy_2}
                      1 {sink_dummy_3 m9c_d m9c_s m8_s m9d_d m9d_s sink_dummy_4}} {
     set column 0
@@ -238,7 +237,6 @@ set x_small [expr {$left + 7 * $copy_pitch + 1.0}]
 mos m11p $pmos $x_small $y 1 4
 mos m11n $pmos [expr {$x_small + 5.4}] $y 1 4
 mos m12 $pmos [expr {$x_small + 10.8}] $y 1 1
-set top_edge [expr {$y + 8.38 + 2 * 9.18}]
 
 # degeneration resistors, a bank on the outer side
 
@@ -383,7 +381,7 @@ foreach {net keys} {s {k0/s k1/s k2/s}  d6 {k2/d6 k3/d6}  d4 {k2/d4 k3/d4}} {
 set transconductor_width [expr {$x + 1.0}]
 draw_lanes
 
-# integrator top: gm_a, gm_b mirrored about the centre line, the cmfb between them
+# integrator top, gm_b mirrored from gm_a about the centre line and the cmfb between them
 
 load integrator -silent
 box 0 0 0 0
@@ -463,8 +461,8 @@ rect metal1 [expr {[geometry cm_m8 x] + 9.4}] [expr {$y - 0.2}] [geometry cm_m9 
 tap [expr {[geometry cm_m8 x] + 9.42}] [middle cm_m8] c2/avdd {via1 via2 via3}
 
 # capacitors
-# a tab carries a plate out of the array: metal5 for the bottom plate, topmetal1
-# with a topvia1 down to metal5 for the top plate, then via4 to metal4
+# a plate leaves its array by a tab, in metal5 for the bottom plate or in topmetal1
+# with a topvia1 down to metal5 for the top plate, and then by via4 to metal4
 
 proc capacitor {name x y size} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
@@ -501,7 +499,7 @@ proc plate_tab {centre half side length plate} {
     list $pad_x $pad_y
 }
 
-# integrating capacitance: the two halves antiparallel on the diagonals of a 2 x 2 array
+# integrating capacitance, two antiparallel halves on the diagonals of a 2 x 2 array
 
 set unit 23.76
 set half [expr {$unit / 2.0}]
