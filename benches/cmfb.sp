@@ -42,6 +42,7 @@ xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe c
 * a plain solve can settle with the bias generator off, so its two lines are
 * given a starting guess
 .nodeset v(xchip.vbn)=0.85 v(xchip.vbp)={vdd-1.0}
+.nodeset v(xchip.xreplica.xcmp.q)=0 v(xchip.xreplica.xcmp.qb)={vdd}
 
 .control
 set num_threads=1
@@ -49,6 +50,10 @@ set num_threads=1
 * ngspice's fallback to a transient operating point runs for 100 us, because
 * its default 10 us leaves the common-mode loops unsettled at code 0
 optran 1 1 1 20n 100u 0
+
+* every ac solves its own operating point, which takes minutes at slow with
+* the default solver and seconds with klu
+option klu
 
 * every plot holds a node vector named dvdd, so the parameter is kept here
 set logic_high = "$&dvdd"

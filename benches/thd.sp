@@ -50,8 +50,30 @@ source benches/trim_search.ngs
 * 200 us to settle, then five periods
 * the step is held at 50 ns so that the fft of the interpolated output is
 * not limited by the simulator's own points
-save v(outp) v(outn)
+save v(outp) v(outn) v(vcm) v(avdd) v(xchip.vbn) v(xchip.vbp)
 tran 50n 700u 0 50n
+
+* operating point over the five periods, checked before the output is written
+let common = (v(outp) + v(outn))/2 - v(vcm)
+let vbp_drop = v(avdd) - v(xchip.vbp)
+let cm_offset = 1
+let vcm_level = 0
+let vbn_level = 0
+let vbp_level = 0
+meas tran cm_offset avg common from=200u to=700u
+meas tran vcm_level avg v(vcm) from=200u to=700u
+meas tran vbn_level avg v(xchip.vbn) from=200u to=700u
+meas tran vbp_level avg vbp_drop from=200u to=700u
+echo "output common mode $&cm_offset V from vcm, vcm $&vcm_level V, vbn $&vbn_level V, avdd - vbp $&vbp_level V"
+if (abs(cm_offset) > 0.01) | (abs(vcm_level - 1.65) > 0.05)
+  echo "the output common mode is not held at vcm"
+  quit 1
+end
+if (vbn_level < 0.5) | (vbn_level > 1.5) | (vbp_level < 0.5) | (vbp_level > 1.5)
+  echo "the bias lines are not at the enabled operating point"
+  quit 1
+end
+
 let vout = v(outp) - v(outn)
 wrdata thd.txt vout
 .endc
