@@ -37,22 +37,13 @@ xdu0_s du0_m vbp avdd avdd sg13_hv_pmos w=1u l=8.95u ng=1
 xcpa vss vbp avdd avdd sg13_hv_pmos w=4u l=8u
 xcpb vss vbp avdd avdd sg13_hv_pmos w=4u l=8u
 
-* cmfb tails, dummy-input sinks of cap_extra and replica_load, comparator tails
-xfa1 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xfb1 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xfa2 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xfb2 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xfa3 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xfb3 avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xea avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xeb avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xec avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xra avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xrb avdd vbn vss vss sg13_hv_nmos w=4u l=8u
-xcta avdd vbn vss vss sg13_hv_nmos w=2u l=8u
-xctb avdd vbn vss vss sg13_hv_nmos w=2u l=8u
-xctc avdd vbn vss vss sg13_hv_nmos w=2u l=8u
-xctd avdd vbn vss vss sg13_hv_nmos w=2u l=8u
+* vbn: cmfb tails of three integrators, the sinks of cap_extra (first integrator
+* and replica), replica_load and four cal_dummy cells, and the comparator's tails
+xfcm avdd vbn vss vss sg13_hv_nmos w=18u l=8u ng=6
+xfex avdd vbn vss vss sg13_hv_nmos w=36u l=8u ng=10
+xfrl avdd vbn vss vss sg13_hv_nmos w=4u l=8u
+xfdm avdd vbn vss vss sg13_hv_nmos w=16u l=8u ng=8
+xfct avdd vbn vss vss sg13_hv_nmos w=8u l=8u ng=4
 
 xwp vbp vss cparasitic c=30f
 xwn vbn vss cparasitic c=30f
