@@ -28,27 +28,46 @@ vresetb resetb 0 pwl(0 0 3u 0 3.001u {vdd})
 vstrobe strobe 0 pwl(0 0 5u 0 5.001u {vdd})
 vstrobeb strobeb 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 
+* run counter, read back from each transient
+vrun run 0 dc 0
+
 xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp vbn avdd 0 replica
+
+.option rshunt=1e12
 
 .control
 set num_threads=1
-save v(xrep.rampp) v(xrep.rampn) v(cmp) v(thp) v(thn)
+save v(xrep.rampp) v(xrep.rampn) v(cmp) v(thp) v(thn) v(run)
 
 * the ladder ratio puts the trip where the ramp meets the threshold 7.6 ns before the strobe
 set lag_nominal = 7.6n
+set run = 0
 let at_lag = 5u - $lag_nominal
 
 * first run at the nominal vx for the ramp rate
 alter vxp dc = 0.166
 alter vxn dc = -0.166
-tran 2n 5.6u
+let run_next = $run + 1
+set run = "$&run_next"
+alter vrun dc = $run
+tran 10n 5.1u
+if (v(run)[0] ne $run) | (time[length(time) - 1] lt 5.09u)
+  echo "transient failed or stopped early"
+  quit 1
+end
+let ramp_lag = 0
+let vth = 0
 let ramp_diff = v(xrep.rampp) - v(xrep.rampn)
 let th_diff = v(thp) - v(thn)
 meas tran ramp_lag find ramp_diff at=$&at_lag
 meas tran vth find th_diff at=5u
+if (ramp_lag le 0) | (vth le 0)
+  echo "ramp or threshold not measured"
+  quit 1
+end
 let vx_guess = 0.332*vth/ramp_lag
 
-* bisection on vx, 4 % either side of the guess
+* bisection on vx, 4 % either side of the guess, to 0.008 % of vx
 * loop state is kept in variables, because each run starts a new plot
 let bound = 0.96*vx_guess
 set low = "$&bound"
@@ -56,13 +75,20 @@ set low_start = "$&bound"
 let bound = 1.04*vx_guess
 set high = "$&bound"
 set high_start = "$&bound"
-repeat 12
+repeat 10
   let vx = ($low + $high)/2
   let half = vx/2
   alter vxp dc = $&half
   let half = -vx/2
   alter vxn dc = $&half
-  tran 2n 5.6u
+  let run_next = $run + 1
+  set run = "$&run_next"
+  alter vrun dc = $run
+  tran 10n 5.1u
+  if (v(run)[0] ne $run) | (time[length(time) - 1] lt 5.09u)
+    echo "transient failed or stopped early"
+    quit 1
+  end
   let vx = ($low + $high)/2
   if v(cmp)[length(time) - 1] gt vdd/2
     set high = "$&vx"
@@ -81,13 +107,28 @@ let half = vx/2
 alter vxp dc = $&half
 let half = -vx/2
 alter vxn dc = $&half
-tran 2n 5.6u
+let run_next = $run + 1
+set run = "$&run_next"
+alter vrun dc = $run
+tran 10n 5.1u
+if (v(run)[0] ne $run) | (time[length(time) - 1] lt 5.09u)
+  echo "transient failed or stopped early"
+  quit 1
+end
+let ramp = 0
+let ramp_early = 0
+let ramp_lag = 0
+let vth = 0
 let ramp_diff = v(xrep.rampp) - v(xrep.rampn)
 let th_diff = v(thp) - v(thn)
 meas tran ramp find ramp_diff at=5u
 meas tran ramp_early find ramp_diff at=4.9u
 meas tran ramp_lag find ramp_diff at=$&at_lag
 meas tran vth find th_diff at=5u
+if (ramp le 0) | (ramp_early le 0) | (ramp_lag le 0) | (vth le 0)
+  echo "ramp or threshold not measured"
+  quit 1
+end
 let slope = (ramp - ramp_early)/0.1u
 let trip_error_pct = 100*(ramp_lag/vth - 1)
 let lag_ns = (ramp - vth)/slope*1e9

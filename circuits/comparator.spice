@@ -14,11 +14,13 @@ xt2b s2 nbias vss vss sg13_hv_nmos w=2u l=8u
 
 * input pairs
 * each pair compares a ramp input with the threshold tap of the same sign, so both
-* pairs sit near balance at the trip point and their tail mismatch drops out
-xm1a x rampp s1 vss sg13_hv_nmos w=10u l=2u
-xm1b y thp s1 vss sg13_hv_nmos w=10u l=2u
-xm2a y rampn s2 vss sg13_hv_nmos w=10u l=2u
-xm2b x thn s2 vss sg13_hv_nmos w=10u l=2u
+* pairs sit near balance at the trip point and their tail mismatch drops out.
+* 49 um2 a device for about 1 mV of vt sigma, while their drain and overlap
+* capacitance on x and y keeps the lag near 8.8 ns at typical
+xm1a x rampp s1 vss sg13_hv_nmos w=14u l=3.5u ng=2
+xm1b y thp s1 vss sg13_hv_nmos w=14u l=3.5u ng=2
+xm2a y rampn s2 vss sg13_hv_nmos w=14u l=3.5u ng=2
+xm2b x thn s2 vss sg13_hv_nmos w=14u l=3.5u ng=2
 
 * loads, half the node current in a small diode for gain and speed
 xlx x pbias avdd avdd sg13_hv_pmos w=4u l=8u
@@ -29,9 +31,11 @@ xcx x vss cparasitic c=2f
 xcy y vss cparasitic c=2f
 
 * strongarm latch
+* input pair at 2 um2, since its offset reaches the ramp divided only by the
+* preamplifier's gain of about 4.7
 xst tail strobe vss vss sg13_hv_nmos w=2u l=0.5u
-xia pa y tail vss sg13_hv_nmos w=1u l=0.5u
-xib pb x tail vss sg13_hv_nmos w=1u l=0.5u
+xia pa y tail vss sg13_hv_nmos w=2u l=1u
+xib pb x tail vss sg13_hv_nmos w=2u l=1u
 xna ly lx pa vss sg13_hv_nmos w=1u l=0.5u
 xnb lx ly pb vss sg13_hv_nmos w=1u l=0.5u
 xpa ly lx avdd avdd sg13_hv_pmos w=1u l=0.5u
