@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case and fixed in the plan. A second reading of the revised plan found three more cases (R1 to R3), which are fixed in the circuits and benches. The last column names the bench or row that covers each case. A row that is still pending is listed in signoff/pending with its figure.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case and fixed in the plan. A second reading of the revised plan found three more cases (R1 to R3), which are fixed in the circuits and benches. A review of the first cut found seven more (R4 to R10). The last column names the bench or row that covers each case. A row that is still pending is listed in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -77,5 +77,40 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - int1's gate load was a smaller share of its total than the replica's, so a 10 % MIM corner moved the ratio to 1.97 and fc by 1.5 %.
      - cap_extra is built from MIM and dummy gm input devices, so int1 carries twice the replica's MIM and twice its gate load.
      - cal bench at slow and fast, whose res and cap corners move the MIM against the gates, row fc_trim.
+   * - R4
+     - serious
+     - In 21 mismatch samples at typical the trimmed fc spread from 95.9 to 102.8 kHz (sigma 2.0 %), wider than the untrimmed filter's, because the replica, the comparator and each filter cell spread on their own.
+     - The terms were measured one by one with samples (doc/mismatch-breakdown.md). The replica's gm_a and gm_b both integrate vx onto a copy of the first integrator's capacitance, which halves their relative offset, and the comparator's inputs were enlarged.
+     - cal bench, rows fc_trim_sigma and fc_trim_window (20 samples at typical), and the five-sample row fc_trim_mismatch.
+   * - R5
+     - serious
+     - The quad, M3, the mirrors, the DAC's units and copies and biasgen's pull-up were longer than 10 um, and M6 and M7 were one 32 um finger, outside the sg13_hv model card.
+     - Every long device is a series stack of equal segments and every wide one is fingered, in the schematic as in the layout.
+     - tests/test_modelcard.py reads every MOS in circuits/ and benches/.
+   * - R6
+     - serious
+     - The cmfb bench took the phase margin at code 16 alone.
+     - pm_deg is the worst of the three loops at codes 0, 16 and 31.
+     - cmfb bench at every corner, row cmfb_pm.
+   * - R7
+     - serious
+     - Row glitch_restart had a maximum only, so a SAR that ignored the en glitch passed.
+     - The row also has a minimum of 30 us, a whole search.
+     - cal_ramp bench at typical, row glitch_restart.
+   * - R8
+     - moderate
+     - cap_extra stood in for the replica's CMFB, comparator and switch loads with one fixed MIM, so the 2 : 1 ratio held at one corner only.
+     - cap_extra carries dummy copies of the integrator's own output devices, its CMFB input pairs and the gm inputs, and cal_dummy copies the comparator's inputs and the reset switch on both filter integrators.
+     - cap_ratio bench at every corner, codes 0 and 31, row cap_ratio.
+   * - R9
+     - moderate
+     - The thd and cmfb benches measured without checking their operating point.
+     - Both benches check the output common mode against vcm and the bias lines first, and stop otherwise.
+     - thd and cmfb benches.
+   * - R10
+     - serious
+     - The comparator's trip error was judged without mismatch. With 21 samples its sigma was 0.77 %.
+     - Larger preamplifier inputs and latch pair (doc/failure-comparator-offset.md).
+     - comparator bench with 20 samples at typical, row comparator_offset.
 
 The specification also asks for two of the kit's layout rules (LU.b and the wide-metal spacing) to be measured by a script of the project's own. DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so no script is written.
