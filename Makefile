@@ -12,7 +12,7 @@ VVP = vvp -n
 # edge-sensitive path, so the log is kept and filtered
 IVERILOG_NOISE = sorry: ifnone with an edge-sensitive path
 
-.PHONY: all deps demo test sar-test sar-figures clean-rtl layout layout-png
+.PHONY: all deps demo test sar-test sar-figures clean-rtl layout layout-png mismatch crossings doubled-reset
 
 all: build/rtl/sar_cosim.vvp
 
@@ -71,3 +71,17 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_integrator.py build/layout/integrator.gds doc/integrator_layout.png
+
+# breakdown of the trimmed fc's spread into block terms, outside CI; the code
+# that the cal bench finds at typical sets the SAR's step there
+TYPICAL_CODE = 13
+
+mismatch: all layout
+	$(PYTHON) runs/mismatch/breakdown.py --samples 20 --code $(TYPICAL_CODE)
+
+# runs outside CI, recorded in doc/crossings.md
+crossings: all layout
+	$(PYTHON) runs/crossings.py
+
+doubled-reset: all layout
+	sh runs/doubled_reset.sh

@@ -39,6 +39,9 @@ xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe c
 
 .control
 set num_threads=1
+
+* klu solves this circuit several times faster than the default solver
+option klu
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 20n 215u
 

@@ -37,10 +37,11 @@ xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp 
 
 .control
 set num_threads=1
+option klu
 save v(xrep.rampp) v(xrep.rampn) v(cmp) v(thp) v(thn) v(run)
 
-* the ladder ratio puts the trip where the ramp meets the threshold 7.6 ns before the strobe
-set lag_nominal = 7.6n
+* the ladder ratio puts the trip where the ramp meets the threshold 8.6 ns before the strobe
+set lag_nominal = 8.6n
 set run = 0
 let at_lag = 5u - $lag_nominal
 

@@ -32,6 +32,9 @@ xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe c
 
 .control
 set num_threads=1
+
+* klu solves this circuit several times faster than the default solver
+option klu
 save v(done) i(vavdd) i(vdvdd) i(vvref)
 tran 20n 70u
 

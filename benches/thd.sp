@@ -40,6 +40,9 @@ xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe c
 .control
 set num_threads=1
 
+* klu solves this circuit several times faster than the default solver
+option klu
+
 * ngspice's fallback to a transient operating point runs for 100 us, because
 * its default 10 us leaves the common-mode loops unsettled at code 0
 optran 1 1 1 20n 100u 0

@@ -2,10 +2,10 @@
 .subckt cap_extra outp outn vcm vbn avdd vss
 
 * floating capacitance, the same four units as the integrator's
-xc1a outp outn cap_cmim w=23.76u l=23.76u
-xc1b outp outn cap_cmim w=23.76u l=23.76u
-xc2a outn outp cap_cmim w=23.76u l=23.76u
-xc2b outn outp cap_cmim w=23.76u l=23.76u
+xc1a outp outn cap_cmim w=22.94u l=22.94u
+xc1b outp outn cap_cmim w=22.94u l=22.94u
+xc2a outn outp cap_cmim w=22.94u l=22.94u
+xc2b outn outp cap_cmim w=22.94u l=22.94u
 
 * cmfb input pairs with their tails, drains returned to avdd
 xm1 ta vbn vss vss sg13_hv_nmos w=3u l=8u

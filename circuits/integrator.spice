@@ -7,8 +7,8 @@ xcmfb outp outn vcm cmo en enb vbn avdd vss cmfb
 
 * floating capacitance in two antiparallel halves, so the bottom plates load both sides alike
 * each half is two units inside the generator's 30 um, placed on the diagonals of a 2 x 2 array
-xc1a outp outn cap_cmim w=23.76u l=23.76u
-xc1b outp outn cap_cmim w=23.76u l=23.76u
-xc2a outn outp cap_cmim w=23.76u l=23.76u
-xc2b outn outp cap_cmim w=23.76u l=23.76u
+xc1a outp outn cap_cmim w=22.94u l=22.94u
+xc1b outp outn cap_cmim w=22.94u l=22.94u
+xc2a outn outp cap_cmim w=22.94u l=22.94u
+xc2b outn outp cap_cmim w=22.94u l=22.94u
 .ends

@@ -5,14 +5,16 @@
 xsw top enb vref avdd sg13_hv_pmos w=4u l=1u
 
 * 400 kohm from 2.0 V, 5 uA
-* vth = thp - thn = 0.6 V and vx = xp - xn = 0.3336 V. Their ratio of 1.799 is
+* vth = thp - thn = 0.6 V and vx = xp - xn = 0.324 V. Their ratio of 1.850 is
 * sqrt(2) w0 (T - lag) at 100 kHz, with T = 2 us less the comparator's lag of
-* 7.6 ns on the ramp at typical, raised 1.6 % for the sar's truncation.
+* 8.6 ns on the ramp at typical, raised 1.6 % for the sar's truncation and
+* 2.85 % for the replica's ramp, which runs ahead of the filter by that much
+* in the cal bench at typical and fast.
 xrtop top thp vss rppd w=1u l=38.64u b=0
-xrbp thp xp vss rppd w=1u l=103.40u b=0
-xrcp xp vcm vss rppd w=1u l=129.53u b=0
-xrcn vcm xn vss rppd w=1u l=129.53u b=0
-xrbn xn thn vss rppd w=1u l=103.40u b=0
+xrbp thp xp vss rppd w=1u l=106.99u b=0
+xrcp xp vcm vss rppd w=1u l=125.94u b=0
+xrcn vcm xn vss rppd w=1u l=125.94u b=0
+xrbn xn thn vss rppd w=1u l=106.99u b=0
 xr1 thn b1 vss rppd w=1u l=105.03u b=0
 xr2 b1 b2 vss rppd w=1u l=105.03u b=0
 xr3 b2 b3 vss rppd w=1u l=105.03u b=0

@@ -140,7 +140,7 @@ def run_ngspice(folder, name, lines):
 
 def ac_control(runs, dvdd):
     """One .ac sweep for each code, each written to its own file."""
-    lines = [".control", "set num_threads=1", OPTRAN, "set wr_singlescale", "save v(outp) v(outn)",
+    lines = [".control", "set num_threads=1", "option klu", OPTRAN, "set wr_singlescale", "save v(outp) v(outn)",
              f"alter ven dc = {dvdd}", f"alter vreset dc = {dvdd}"]
     for name, code in runs:
         for bit in range(CODE_BITS):

@@ -501,7 +501,7 @@ proc plate_tab {centre half side length plate} {
 
 # integrating capacitance, two antiparallel halves on the diagonals of a 2 x 2 array
 
-set unit 23.76
+set unit 22.94
 set half [expr {$unit / 2.0}]
 set pitch [expr {$unit + 1.2 + 2.0}]
 set array_right [expr {$centre - 35.0}]
