@@ -74,7 +74,7 @@ layout-png: layout
 
 # breakdown of the trimmed fc's spread into block terms, outside CI; the code
 # that the cal bench finds at typical sets the SAR's step there
-TYPICAL_CODE = 13
+TYPICAL_CODE = 12
 
 mismatch: all layout
 	$(PYTHON) runs/mismatch/breakdown.py --samples 20 --code $(TYPICAL_CODE)

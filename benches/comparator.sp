@@ -35,6 +35,11 @@ xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp 
 
 .option rshunt=1e12
 
+* starting guesses for the bias lines and the output latch, without which the
+* operating point failed in some mismatch samples
+.nodeset v(vbn)=0.88 v(vbp)={vdd-1.04}
+.nodeset v(xrep.xcmp.q)=0 v(xrep.xcmp.qb)={vdd}
+
 .control
 set num_threads=1
 option klu

@@ -1,4 +1,5 @@
 replica ramp after two clock periods, trial current and vx from ideal sources
+.include circuits/replica.spice
 .csparam vdd={vdd}
 
 vavdd avdd 0 {vdd}
@@ -14,8 +15,8 @@ iib5 avdd ib5 1.431u
 iib6 avdd ib6 1.431u
 
 * vx about vcm, so only the replica spreads
-vxp xp vcm dc 0.1668
-vxn xn vcm dc -0.1668
+vxp xp vcm dc 0.162
+vxn xn vcm dc -0.162
 
 * reset falls at 3 us, the ramp is read two periods later
 vreset reset 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)

@@ -2,7 +2,7 @@
 
 gertune is a self-tuning second-order Butterworth gm-C low-pass filter with a 100 kHz cutoff, for the demodulated channel of a wearable bioimpedance chip on IHP SG13G2. It runs from 3.0 to 3.6 V on sg13_hv devices over 0 to 70 C. A calibration at every enable trims the transconductance of every cell through one 5-bit current DAC, so that the cutoff lands within 5 % of 100 kHz at every corner.
 
-The transconductor is the antiphase common-source cell with current feedback. Mirrors feed twice the M4 current into the source node S of the input quad, so the bias current IB always flows in M3 and Gm = Kn sqrt(2 IB/K3) without a stabilising amplifier. A replica integrator is charged from a fixed differential input for two clock periods, a preamplified StrongARM comparator judges the ramp against a threshold from the same resistor ladder, and a SystemVerilog SAR searches the DAC code.
+The transconductor is the antiphase common-source cell with current feedback. Mirrors feed twice the M4 current into the source node S of the input quad, so the bias current IB always flows in M3 without a stabilising amplifier. Every quad and M3 device carries a source resistor R, so Gm = Kn sqrt(2 IB/K3)/(1 + (gm + gmb) R), which brings the slope of Gm against IB to 0.5 (doc/failure-gm-slope.md). A replica integrator, whose two transconductors both take a fixed differential input onto a copy of the first integrator's load, is charged for two clock periods, a preamplified StrongARM comparator judges the ramp against a threshold from the same resistor ladder, and a SystemVerilog SAR searches the DAC code.
 
 ```
  inp/inn ──► [ int1: gm_a ─┐            ]      [ int2: gm_a ─┐            ] ──► outp/outn
@@ -10,7 +10,7 @@ The transconductor is the antiphase common-source cell with current feedback. Mi
              [      ▲ ─────┘            ]      [      ▲ ─────┘            ]   │
                     └───────────────────────────────────┴─────────────────────┘
  vref ─► ref_ladder ─► vcm, x±, th±        biasgen ─► cal_dac ═► IB to all six gm cells
- x± ─► replica integrator (gm_a, gm_b, C, CMFB) + cal_switch ─► comparator ◄─ th±
+ x± ─► replica integrator (gm_a, gm_b on x±, 2C, CMFB) + cal_switch ─► comparator ◄─ th±
  clk, en ─► sar_cal ─► code[4:0], reset, strobe, done     cmp, ready ◄─ comparator, biasgen
 ```
 
@@ -66,14 +66,16 @@ The code found at slow and fast comes from the same run's cal bench. The cal_ram
 
 | Folder | Contents |
 |---|---|
-| circuits | one hand-written SPICE subcircuit a block, and the levels filter, replica and gertune_analog |
+| circuits | one hand-written SPICE subcircuit per block, and the levels filter, replica and gertune_analog |
+| layout | the Magic script of the drawn integrator, the EXTBlock step on its resistors and the script of its picture |
 | rtl | the SAR (sar_cal.sv), its d_cosim wrapper and its self-checking Icarus testbench |
-| benches | ngspice testbenches, one a figure group |
-| gertune | Python measurements (fc, THD, integrated noise), the two-deck calibration bench and the plot |
-| tests | pytest tests of the measurements on signals with known answers, inputs in tests/cases |
+| benches | ngspice testbenches, one per figure group |
+| gertune | Python measurements (fc, THD, integrated noise), the two-deck calibration bench, the model-card check of every MOS and the plot |
+| tests | pytest tests of the measurements and the model-card check on inputs with known answers, in tests/cases |
 | faults | planted faults, each a patch applied to a copy |
-| signoff | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc | the design review table and one note for each design failure met |
+| signoff | the two sign-off configurations, the copies of the locked limits and the pending list |
+| runs | the runs outside CI: crossings, doubled reset and the mismatch breakdown |
+| doc | the design review table, one note for each design failure met, the mismatch breakdown, the crossings and the plots |
 
 ## Set-up and use
 
@@ -81,17 +83,19 @@ The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 
 
     make demo
     make test
+    make layout
 
-`make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). CI (.ci/run) runs both, `make sar-test`, and `signoff run` on signoff/gertune.toml, and prints signoff/pending.
+`make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. CI (.ci/run) runs `make all layout sar-test test`, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml, and prints signoff/pending.
+
+The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset` (doc/crossings.md) and `make mismatch` (doc/mismatch-breakdown.md).
 
 ## Not built yet
 
 The following parts of the specification are not built yet, and each stands in signoff/pending with its reason.
 
-- The layout of the integrator (Magic Tcl from the kit's device generators, common-centroid quad), its DRC, LVS and extracted netlist in the filter. Every figure here is the schematic's, with junction areas and estimated wire loads.
 - The Python model of gain error, HD3, noise and residual fc error, with its calibration record over all codes, drift over temperature and 200-point yield, and the row model_agreement.
 - The SAR's stock OpenROAD flow, the rows sar_slack and sar_route, and the SAR as the kit's standard cells in the supply bench, which row idd_off needs.
-- The planted faults in the layout, in a block that moves a figure of the model, and in the SAR.
-- The runs at the crossings of the ranges outside CI, and the cal run at slow with the reset doubled.
+- The planted faults in a block that moves a figure of the model, and in the SAR.
 - The datasheet.
+- The layouts of every block other than the integrator. biasgen and cal_dac, which bias the drawn integrator's cm_loop bench, are schematics, so signoff holds that row open although its figure is met.
 - The project's own script for two of the kit's layout rules (LU.b and the wide-metal spacing). DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so this script is not written.
