@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R4
      - serious
      - In 21 mismatch samples at typical the trimmed fc spread from 95.9 to 102.8 kHz (sigma 2.0 %), wider than the untrimmed filter's, because the replica, the comparator and each filter cell spread on their own.
-     - The terms were measured one by one with samples (doc/mismatch-breakdown.md). The replica's gm_a and gm_b both integrate vx onto a copy of the first integrator's capacitance, which halves their relative offset, and the comparator's inputs were enlarged.
+     - The terms were measured one by one with samples (the note Spread of the trimmed cutoff). The replica's gm_a and gm_b both integrate vx onto a copy of the first integrator's capacitance, which halves their relative offset, and the comparator's inputs were enlarged.
      - cal bench, rows fc_trim_sigma and fc_trim_window (20 samples at typical), and the five-sample row fc_trim_mismatch.
    * - R5
      - serious
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R10
      - serious
      - The comparator's trip error was judged without mismatch. With 21 samples its sigma was 0.77 %.
-     - Larger preamplifier inputs and latch pair (doc/failure-comparator-offset.md).
+     - Larger preamplifier inputs and latch pair (the note Offset of the comparator).
      - comparator bench with 20 samples at typical, row comparator_offset.
 
 The specification also asks for two of the kit's layout rules (LU.b and the wide-metal spacing) to be measured by a script of the project's own. DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so no script is written.

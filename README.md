@@ -2,7 +2,7 @@
 
 gertune is a self-tuning second-order Butterworth gm-C low-pass filter with a 100 kHz cutoff, for the demodulated channel of a wearable bioimpedance chip on IHP SG13G2. It runs from 3.0 to 3.6 V on sg13_hv devices over 0 to 70 C. A calibration at every enable trims the transconductance of every cell through one 5-bit current DAC, so that the cutoff lands within 5 % of 100 kHz at every corner.
 
-The transconductor is the antiphase common-source cell with current feedback. Mirrors feed twice the M4 current into the source node S of the input quad, so the bias current IB always flows in M3 without a stabilising amplifier. Every quad and M3 device carries a source resistor R, so Gm = Kn sqrt(2 IB/K3)/(1 + (gm + gmb) R), which brings the slope of Gm against IB to 0.5 (doc/failure-gm-slope.md). A replica integrator, whose two transconductors both take a fixed differential input onto a copy of the first integrator's load, is charged for two clock periods, a preamplified StrongARM comparator judges the ramp against a threshold from the same resistor ladder, and a SystemVerilog SAR searches the DAC code.
+The transconductor is the antiphase common-source cell with current feedback. Mirrors feed twice the M4 current into the source node S of the input quad, so the bias current IB always flows in M3 without a stabilising amplifier. Every quad and M3 device carries a source resistor R, so Gm = Kn sqrt(2 IB/K3)/(1 + (gm + gmb) R), which brings the slope of Gm against IB to 0.5 (the note Gm-versus-IB slope of the transconductor). A replica integrator, whose two transconductors both take a fixed differential input onto a copy of the first integrator's load, is charged for two clock periods, a preamplified StrongARM comparator judges the ramp against a threshold from the same resistor ladder, and a SystemVerilog SAR searches the DAC code.
 
 ```
  inp/inn ──► [ int1: gm_a ─┐            ]      [ int2: gm_a ─┐            ] ──► outp/outn
@@ -87,7 +87,7 @@ The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 
 
 `make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. CI (.ci/run) runs `make all layout sar-test test`, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml, and prints signoff/pending.
 
-The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset` (doc/crossings.md) and `make mismatch` (doc/mismatch-breakdown.md).
+The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset`, and `make mismatch`, whose results stand in the notes Crossings of the operating ranges and Spread of the trimmed cutoff.
 
 ## Not built yet
 
