@@ -79,7 +79,7 @@ TYPICAL_CODE = 12
 mismatch: all layout
 	$(PYTHON) runs/mismatch/breakdown.py --samples 20 --code $(TYPICAL_CODE)
 
-# runs outside CI, recorded in doc/crossings.md
+# runs outside CI, recorded in the note Crossings of the corners
 crossings: all layout
 	$(PYTHON) runs/crossings.py
 

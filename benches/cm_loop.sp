@@ -37,13 +37,17 @@ iprobe 0 cmo dc 0 ac 0
 
 * a plain solve can settle with the bias generator off, so its two lines are
 * given a starting guess
-.nodeset v(vbn)=0.85 v(vbp)={vdd-1.0}
+.nodeset v(vbn)=0.88 v(vbp)={vdd-1.04}
 
 .control
 set num_threads=1
 
 * the fallback transient operating point runs for 100 us to settle the loop at code 0
 optran 1 1 1 20n 100u 0
+
+* each ac solves its own operating point, which klu finds where the default
+* solver stopped on a time step too small at fast
+option klu
 
 * every plot holds a node vector named avdd, so the supply is kept here
 set logic_high = "$&supply"

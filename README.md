@@ -87,7 +87,7 @@ The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 
 
 `make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. CI (.ci/run) runs `make all layout sar-test test`, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml, and prints signoff/pending.
 
-The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset`, and `make mismatch`, whose results stand in the notes Crossings of the operating ranges and Spread of the trimmed cutoff.
+The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset`, and `make mismatch`, whose results stand in the notes Crossings of the corners and Spread of the trimmed cutoff.
 
 ## Not built yet
 
