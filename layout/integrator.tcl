@@ -320,19 +320,15 @@ foreach {upper lower} {m3a_d m3a_s m1a_d m1a_s m2a_d m2a_s m3b_d m3b_s
                        m3c_d m3c_s m2b_d m2b_s m1b_d m1b_s m3d_d m3d_s} {
     jumper $upper $lower
 }
-foreach {name drain source gate} {
-    m3a avdd s3a vcm  m1a outn s1a inp  m2a outp s2a inn  m3b avdd s3b vcm} {
-    tap [strip ${name}_d 0] [middle ${name}_d] k3/$drain
-    tap [strip ${name}_s 1] [middle ${name}_s] k3/$source
-    tap [gate_x ${name}_d] [gate_top ${name}_d] k3/$gate
-    tap [gate_x ${name}_s] [gate_top ${name}_s] k3/$gate
-}
-foreach {name drain source gate} {
-    m3c avdd s3c vcm  m2b d4 s2b inn  m1b d4 s1b inp  m3d avdd s3d vcm} {
-    tap [strip ${name}_d 0] [middle ${name}_d] k2/$drain
-    tap [strip ${name}_s 1] [middle ${name}_s] k2/$source
-    tap [gate_x ${name}_d] [gate_bottom ${name}_d] k2/$gate
-    tap [gate_x ${name}_s] [gate_bottom ${name}_s] k2/$gate
+foreach {channel edge devices} {
+    k3 gate_top {m3a avdd s3a vcm  m1a outn s1a inp  m2a outp s2a inn  m3b avdd s3b vcm}
+    k2 gate_bottom {m3c avdd s3c vcm  m2b d4 s2b inn  m1b d4 s1b inp  m3d avdd s3d vcm}} {
+    foreach {name drain source gate} $devices {
+        tap [strip ${name}_d 0] [middle ${name}_d] $channel/$drain
+        tap [strip ${name}_s 1] [middle ${name}_s] $channel/$source
+        tap [gate_x ${name}_d] [$edge ${name}_d] $channel/$gate
+        tap [gate_x ${name}_s] [$edge ${name}_s] $channel/$gate
+    }
 }
 tap [expr {[geometry quad_dummy_3 x] - 0.02}] [middle quad_dummy_3] k2/vss {via1 via2 via3}
 
