@@ -16,7 +16,7 @@ The transconductor is the antiphase common-source cell with current feedback. Mi
 
 ## Results
 
-Every figure below is from `signoff run signoff/gertune.toml` in a clean clone at commit cb68a56 on 2026-12-25 (SIGNOFF FAIL only on row comparator_offset, which is now listed in signoff/pending with its figure), and `signoff run signoff/integrator.toml` at commit db4c653. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. No figure is from the model yet.
+Every figure below is from `bash .ci/run` in a clean clone at commit b504134 on 2026-12-25, which ran `signoff run` on signoff/gertune.toml and signoff/integrator.toml (both SIGNOFF OPEN, every open item in signoff/pending) in 29 minutes on 8 cores. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. No figure is from the model yet.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The trimmed cutoff's spread is broken down into its terms in the note Spread of 
 
 ![Drawn integrator](doc/integrator_layout.png)
 
-layout/integrator.tcl draws the integrator from the kit's Magic device generators in 65,847 um^2. The two transconductors are mirrored about the cell's vertical axis with the CMFB amplifier between them, each input quad is common-centroid with the M3 segments around it, the mirrors are interdigitated with dummies, and the integrating capacitor is four 22.94 um units with its halves on the diagonals. `signoff run signoff/integrator.toml` gives zero DRC errors and an LVS match, 3,052 fF of extracted wiring, and a common-mode loop margin of 85.4, 85.6 and 85.1 deg at typical, slow and fast on the extracted netlist. That row is held open only because biasgen and cal_dac, which bias its bench, are not drawn. The planted fault integrator_quad_swap (one row of a quad wired to the crossed inputs) is caught by LVS. doc/integrator_layout.png is drawn from the GDS by layout/plot_integrator.py.
+layout/integrator.tcl draws the integrator from the kit's Magic device generators in 65,847 um^2. The two transconductors are mirrored about the cell's vertical axis with the CMFB amplifier between them, each input quad is common-centroid with the M3 segments around it, the mirrors are interdigitated with dummies, and the integrating capacitor is four 22.94 um units with its halves on the diagonals. The same run gives zero DRC errors and an LVS match, 3,052 fF of extracted wiring, and a common-mode loop margin of 85.4, 85.6 and 85.1 deg at typical, slow and fast on the extracted netlist. That row is held open only because biasgen and cal_dac, which bias its bench, are not drawn. The planted fault integrator_quad_swap (one row of a quad wired to the crossed inputs) is caught by LVS. doc/integrator_layout.png is drawn from the GDS by layout/plot_integrator.py.
 
 ## Crossings
 
