@@ -16,7 +16,7 @@ The transconductor is the antiphase common-source cell with current feedback. Mi
 
 ## Results
 
-Every figure below is from `bash .ci/run` in a clean clone at commit b504134 on 2026-12-25, which ran `signoff run` on signoff/gertune.toml and signoff/integrator.toml (both SIGNOFF OPEN, every open item in signoff/pending) in 29 minutes on 8 cores. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. No figure is from the model yet.
+Every figure below is from `bash .ci/run` in a clean clone at commit b97e8d0 on 2026-12-25, which ran `signoff run` on signoff/gertune.toml and signoff/integrator.toml (both SIGNOFF OPEN, every open item in signoff/pending) in 28 minutes on 8 cores. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. No figure is from the model yet.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
