@@ -33,7 +33,7 @@ xo12 outn avdd avdd avdd sg13_hv_pmos w=1u l=4u
 * twice the second integrator's two
 * quad-length devices in saturation at a lower current. In place a real input
 * loads its node about 50 fF more than a dummy of its own size, so the dummies
-* are a third wider, which the cap_ratio bench matches within 0.1 %.
+* are a third wider.
 xd1_d avdd outp d1 vss sg13_hv_nmos w=5.6u l=7.1u
 xd1_s d1 outp sd1 vss sg13_hv_nmos w=5.6u l=7.1u
 xd2_d avdd outp d2 vss sg13_hv_nmos w=5.6u l=7.1u
@@ -68,8 +68,9 @@ xc4 outp vss cap_cmim w=18.3u l=18.3u
 xc5 outn vss cap_cmim w=18.3u l=18.3u
 xc6 outn vss cap_cmim w=18.3u l=18.3u
 
-* the drawn integrator's output wiring, from its extraction, less the 35 fF by
-* which the held-off output devices above load more than the working ones
+* the drawn integrator's output wiring, from its extraction, with 35 fF taken
+* from the coupling so that the cap_ratio bench balances the first integrator
+* and the replica against the second integrator
 xw1 outp vss cparasitic c=55f
 xw2 outn vss cparasitic c=55f
 xw3 outp outn cparasitic c=61f
