@@ -12,7 +12,7 @@ VVP = vvp -n
 # edge-sensitive path, so the log is kept and filtered
 IVERILOG_NOISE = sorry: ifnone with an edge-sensitive path
 
-.PHONY: all deps demo test sar-test sar-figures clean-rtl layout layout-png mismatch crossings doubled-reset
+.PHONY: all deps demo plots test sar-test sar-figures clean-rtl layout layout-png mismatch crossings doubled-reset
 
 all: build/rtl/sar_cosim.vvp
 
@@ -27,8 +27,19 @@ deps:
 # calibration and filter response at the typical corner
 demo: deps all | build/demo
 	signoff sim signoff/gertune.toml cal --corner typical --samples 0
-	$(PYTHON) -m gertune.plot $(CAL_RUN)/fc_trim_khz.txt $(CAL_RUN)/fc_untrimmed_khz.txt \
+	$(PYTHON) -m gertune.plot pair $(CAL_RUN)/fc_trim_khz.txt $(CAL_RUN)/fc_untrimmed_khz.txt \
 		--title "typical corner, schematic, code found by the SAR" --output build/demo/fc_typical.png
+
+# datasheet curves from a whole signoff run and the model's records
+RUNS = build/signoff/gertune/spec
+
+plots:
+	$(PYTHON) -m gertune.plot corners $(RUNS) --output doc/plots/response.png \
+		--title "response after trim, typical, slow and fast, extracted integrator"
+	$(PYTHON) -m gertune.plot thd $(RUNS)/thd/slow/thd.txt --output doc/plots/thd_spectrum.png \
+		--title "output spectrum, 400 mVpp at 10 kHz, slow, 3.0 V, 0 C, extracted integrator"
+	$(PYTHON) -m gertune.plot noise $(RUNS)/noise/slow_temp_70/noise.txt --output doc/plots/noise_density.png \
+		--title "input-referred noise, slow, 3.0 V, 70 C, extracted integrator"
 
 test: deps
 	$(PYTHON) -m pytest -q tests

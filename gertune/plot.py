@@ -1,5 +1,7 @@
 import argparse
+import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 import numpy as np
@@ -7,8 +9,11 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from gertune.measure import fc_3db  # noqa: E402
+from gertune.measure import SAMPLES_PER_PERIOD, fc_3db, integrated_noise  # noqa: E402
 from gertune.post import read_wrdata  # noqa: E402
+
+CORNERS = ("typical", "slow", "fast")
+FC_WINDOW = (95e3, 105e3)
 
 
 def response(path):
@@ -17,37 +22,184 @@ def response(path):
     return freq, 20 * np.log10(np.abs(gain)), fc_3db(freq, gain)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gertune.plot",
-                                     description="Filter response at the trimmed and the nominal code.")
-    parser.add_argument("trimmed", help="wrdata file of the .ac run at the code found")
-    parser.add_argument("nominal", help="wrdata file of the .ac run at the nominal code")
-    parser.add_argument("--title", default="")
-    parser.add_argument("--output", required=True, help="PNG file to write")
-    args = parser.parse_args(argv)
+def read_table(path, columns):
+    """Rows of a small csv record as floats; lines starting with # are comments."""
+    with open(path) as file:
+        lines = [line for line in file if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise ValueError("no rows")
+    missing = [name for name in columns if name not in rows[0]]
+    if missing:
+        raise ValueError(f"missing column {', '.join(missing)}")
+    table = {}
+    for name in columns:
+        texts = [(row[name] or "").strip() for row in rows]
+        table[name] = np.array([float(text) if text else np.nan for text in texts])
+    return table
 
-    try:
-        curves = [("trimmed", *response(args.trimmed)), ("nominal code", *response(args.nominal))]
-    except (OSError, ValueError) as error:
-        sys.exit(f"gertune.plot: {error}")
 
+def new_axes():
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.grid(True, which="both", linewidth=0.3)
+    return figure, axes
+
+
+def save(figure, axes, title, output):
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def plot_pair(args):
+    curves = [("trimmed", *response(args.trimmed)), ("nominal code", *response(args.nominal))]
+    figure, axes = new_axes()
     for label, freq, gain_db, fc in curves:
         axes.semilogx(freq, gain_db, label=f"{label}, fc = {fc / 1e3:.2f} kHz")
         print(f"{label}: fc = {fc / 1e3:.3f} kHz")
+    band(axes)
+    axes.legend(fontsize=8, loc="lower left")
+    save(figure, axes, args.title, args.output)
 
-    # limits of the trimmed cutoff
-    axes.axvspan(95e3, 105e3, color="0.9", zorder=0)
+
+def band(axes):
+    axes.axvspan(*FC_WINDOW, color="0.9", zorder=0)
     axes.axhline(-3.0103, color="0.5", linewidth=0.8, linestyle=":")
     axes.set_xlim(1e3, 1e6)
     axes.set_ylim(-50, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
-    axes.set_title(args.title, fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
+
+
+def plot_corners(args):
+    figure, axes = new_axes()
+    for corner in CORNERS:
+        freq, gain_db, fc = response(Path(args.runs) / "cal" / corner / "fc_trim_khz.txt")
+        axes.semilogx(freq, gain_db, label=f"{corner}, fc = {fc / 1e3:.2f} kHz")
+        print(f"{corner}: fc = {fc / 1e3:.3f} kHz")
+    band(axes)
     axes.legend(fontsize=8, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(args.output)
+    save(figure, axes, args.title, args.output)
+
+
+def plot_thd(args):
+    time, value = read_wrdata(args.file, (2,))
+    stop = args.start + args.periods / args.f0
+    if args.start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise ValueError(f"window {args.start:g} s to {stop:g} s is outside the data")
+
+    # same window and resampling as the thd figure
+    count = args.periods * SAMPLES_PER_PERIOD
+    grid = args.start + np.arange(count) / (SAMPLES_PER_PERIOD * args.f0)
+    window = np.interp(grid, time, value)
+    amplitude = 2 / count * np.abs(np.fft.rfft(window - window.mean()))
+    freq = np.arange(len(amplitude)) * args.f0 / args.periods
+    fundamental = amplitude[args.periods]
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(amplitude / fundamental)
+
+    figure, axes = new_axes()
+    shown = freq <= 10.5 * args.f0
+    axes.plot(freq[shown] / 1e3, level[shown], linewidth=0.8)
+    harmonics = args.periods * np.arange(2, 10)
+    axes.plot(freq[harmonics] / 1e3, level[harmonics], "o", markersize=3, label="harmonics 2 to 9")
+    axes.axhline(-40, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_ylim(-140, 5)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.legend(fontsize=8, loc="upper right")
+    save(figure, axes, args.title, args.output)
+
+
+def plot_noise(args):
+    freq, density = read_wrdata(args.file, (2,))
+    total = integrated_noise(freq, density, 1, 100e3)
+    figure, axes = new_axes()
+    axes.loglog(freq, density * 1e9, label=f"{total * 1e6:.1f} uVrms from 1 Hz to 100 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.legend(fontsize=8, loc="upper right")
+    save(figure, axes, args.title, args.output)
+
+
+def plot_codes(args):
+    table = read_table(args.file, ("code", "model_fc_khz", "transistor_fc_khz"))
+    figure, axes = new_axes()
+    axes.plot(table["code"], table["model_fc_khz"], ".-", label="model")
+    measured = np.isfinite(table["transistor_fc_khz"])
+    axes.plot(table["code"][measured], table["transistor_fc_khz"][measured], "o", label="transistors, .ac")
+    axes.set_xlabel("DAC code")
+    axes.set_ylabel("fc (kHz)")
+    axes.legend(fontsize=8, loc="upper left")
+    save(figure, axes, args.title, args.output)
+
+
+def plot_drift(args):
+    table = read_table(args.file, ("temp_c", "model_fc_khz", "transistor_fc_khz"))
+    figure, axes = new_axes()
+    axes.plot(table["temp_c"], table["model_fc_khz"], ".-", label="model")
+    measured = np.isfinite(table["transistor_fc_khz"])
+    axes.plot(table["temp_c"][measured], table["transistor_fc_khz"][measured], "o", label="transistors, .ac")
+    axes.axhspan(FC_WINDOW[0] / 1e3, FC_WINDOW[1] / 1e3, color="0.9", zorder=0)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("fc (kHz), code held from 27 C")
+    axes.legend(fontsize=8, loc="upper right")
+    save(figure, axes, args.title, args.output)
+
+
+def plot_yield(args):
+    table = read_table(args.file, ("fc_khz",))
+    fc = table["fc_khz"]
+    inside = np.mean((fc >= FC_WINDOW[0] / 1e3) & (fc <= FC_WINDOW[1] / 1e3))
+    figure, axes = new_axes()
+    axes.hist(fc, bins=30, color="0.4", label=f"{len(fc)} points, {100 * inside:.1f} % inside")
+    for edge in FC_WINDOW:
+        axes.axvline(edge / 1e3, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("fc after trim (kHz)")
+    axes.set_ylabel("count")
+    axes.legend(fontsize=8, loc="upper left")
+    save(figure, axes, args.title, args.output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gertune.plot", description="Curves of the datasheet.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    pair = commands.add_parser("pair", help="response at the trimmed and the nominal code")
+    pair.add_argument("trimmed", help="wrdata file of the .ac run at the code found")
+    pair.add_argument("nominal", help="wrdata file of the .ac run at the nominal code")
+    pair.set_defaults(draw=plot_pair)
+
+    corners = commands.add_parser("corners", help="response after trim at the three corners")
+    corners.add_argument("runs", help="spec folder of a signoff run")
+    corners.set_defaults(draw=plot_corners)
+
+    thd = commands.add_parser("thd", help="spectrum of the thd bench's output")
+    thd.add_argument("file")
+    thd.add_argument("--f0", type=float, default=10e3)
+    thd.add_argument("--start", type=float, default=200e-6)
+    thd.add_argument("--periods", type=int, default=5)
+    thd.set_defaults(draw=plot_thd)
+
+    noise = commands.add_parser("noise", help="input noise density")
+    noise.add_argument("file")
+    noise.set_defaults(draw=plot_noise)
+
+    for name, draw in (("codes", plot_codes), ("drift", plot_drift), ("yield", plot_yield)):
+        record = commands.add_parser(name, help=f"{name} record of the model")
+        record.add_argument("file")
+        record.set_defaults(draw=draw)
+
+    for command in commands.choices.values():
+        command.add_argument("--title", default="")
+        command.add_argument("--output", required=True, help="PNG file to write")
+
+    args = parser.parse_args(argv)
+    try:
+        args.draw(args)
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"gertune.plot: {error}")
 
 
 if __name__ == "__main__":
