@@ -4,10 +4,10 @@
 * preamplifier input pairs
 * each output is paired with a device at vcm, as the comparator pairs each ramp
 * input with a threshold tap, so the shared source follows half the output swing
-xm1a avdd outp s1 vss sg13_hv_nmos w=14u l=3.5u ng=2
-xm1b avdd vcm s1 vss sg13_hv_nmos w=14u l=3.5u ng=2
-xm2a avdd outn s2 vss sg13_hv_nmos w=14u l=3.5u ng=2
-xm2b avdd vcm s2 vss sg13_hv_nmos w=14u l=3.5u ng=2
+xm1a avdd outp s1 vss sg13_hv_nmos w=16u l=3.5u ng=2
+xm1b avdd vcm s1 vss sg13_hv_nmos w=16u l=3.5u ng=2
+xm2a avdd outn s2 vss sg13_hv_nmos w=16u l=3.5u ng=2
+xm2b avdd vcm s2 vss sg13_hv_nmos w=16u l=3.5u ng=2
 
 * tails, one bias unit per pair against the comparator's two, to save current
 xt1 s1 vbn vss vss sg13_hv_nmos w=2u l=8u

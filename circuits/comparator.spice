@@ -15,12 +15,12 @@ xt2b s2 nbias vss vss sg13_hv_nmos w=2u l=8u
 * input pairs
 * each pair compares a ramp input with the threshold tap of the same sign, so both
 * pairs sit near balance at the trip point and their tail mismatch drops out.
-* 49 um2 a device for about 1 mV of vt sigma, while their drain and overlap
-* capacitance on x and y keeps the lag near 8.8 ns at typical
-xm1a x rampp s1 vss sg13_hv_nmos w=14u l=3.5u ng=2
-xm1b y thp s1 vss sg13_hv_nmos w=14u l=3.5u ng=2
-xm2a y rampn s2 vss sg13_hv_nmos w=14u l=3.5u ng=2
-xm2b x thn s2 vss sg13_hv_nmos w=14u l=3.5u ng=2
+* 56 um2 a device for a trip sigma under 0.5 %, while their drain and overlap
+* capacitance on x and y keeps the lag near 9.2 ns at typical
+xm1a x rampp s1 vss sg13_hv_nmos w=16u l=3.5u ng=2
+xm1b y thp s1 vss sg13_hv_nmos w=16u l=3.5u ng=2
+xm2a y rampn s2 vss sg13_hv_nmos w=16u l=3.5u ng=2
+xm2b x thn s2 vss sg13_hv_nmos w=16u l=3.5u ng=2
 
 * loads, half the node current in a small diode for gain and speed
 xlx x pbias avdd avdd sg13_hv_pmos w=4u l=8u
