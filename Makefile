@@ -40,6 +40,12 @@ plots:
 		--title "output spectrum, 400 mVpp at 10 kHz, slow, 3.0 V, 0 C, extracted integrator"
 	$(PYTHON) -m gertune.plot noise $(RUNS)/noise/slow_temp_70/noise.txt --output doc/plots/noise_density.png \
 		--title "input-referred noise, slow, 3.0 V, 70 C, extracted integrator"
+	$(PYTHON) -m gertune.plot codes doc/records/model_codes.csv --output doc/plots/fc_code.png \
+		--title "fc against code, typical, model and transistors"
+	$(PYTHON) -m gertune.plot drift doc/records/model_drift.csv --output doc/plots/drift.png \
+		--title "fc after a trim at 27 C over temperature, typical, 3.3 V"
+	$(PYTHON) -m gertune.plot yield doc/records/model_yield.csv --output doc/plots/yield.png \
+		--title "fc after trim in 200 mismatch samples of the model, typical"
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -149,11 +149,10 @@ def plot_drift(args):
 
 
 def plot_yield(args):
-    table = read_table(args.file, ("fc_khz",))
-    fc = table["fc_khz"]
+    fc = read_table(args.file, ("model_fc_khz",))["model_fc_khz"]
     inside = np.mean((fc >= FC_WINDOW[0] / 1e3) & (fc <= FC_WINDOW[1] / 1e3))
     figure, axes = new_axes()
-    axes.hist(fc, bins=30, color="0.4", label=f"{len(fc)} points, {100 * inside:.1f} % inside")
+    axes.hist(fc, bins=30, color="0.4", label=f"model, {len(fc)} samples, {100 * inside:.1f} % inside")
     for edge in FC_WINDOW:
         axes.axvline(edge / 1e3, color="0.5", linewidth=0.8, linestyle=":")
     axes.set_xlabel("fc after trim (kHz)")
