@@ -151,6 +151,63 @@ def ac_control(runs, dvdd):
     return lines
 
 
+def parse_runs(texts, figures):
+    """(name, code) of each NAME=CODE, where CODE is a number or a figure of the transient."""
+    runs = []
+    for text in texts:
+        name, _, source = text.partition("=")
+        if not name or not source:
+            raise BenchError(f"run {text!r} is not NAME=CODE")
+        if source.isdigit():
+            code = int(source)
+        elif source in figures:
+            code = int(round(figures[source]))
+        else:
+            raise BenchError(f"the deck printed no figure {source}")
+        if not 0 <= code < 2 ** CODE_BITS:
+            raise BenchError(f"code {code} of run {name} is out of range")
+        runs.append((name, code))
+    return runs
+
+
+def ac_runs(lines, runs, folder, dvdd):
+    """fc in kHz of the filter at each code, from the transient deck with its code lines held by sources."""
+    sources = [f"vcode{bit} code{bit} 0 dc 0" for bit in range(CODE_BITS)]
+    sources += ["vreset reset 0 dc 0", "vstrobe strobe 0 dc 0"]
+    ac_lines = dc_sources(without_sar(lines)) + ["", "* code lines held by sources"] + sources
+    run_ngspice(folder, "ac", ac_lines + ac_control(runs, dvdd))
+
+    figures = {}
+    for name, code in runs:
+        freq, real, imag = read_wrdata(folder / f"{name}.txt", (3,))
+        dc_gain = abs(real[0] + 1j * imag[0])
+        if not 0.9 < dc_gain < 1.1:
+            raise BenchError(f"gain of {dc_gain:.3g} at {freq[0]:g} Hz in run {name}, "
+                             "so the operating point is not the filter's")
+        figures[name] = fc_3db(freq, real + 1j * imag) / 1e3
+    return figures
+
+
+def calibrate(deck, texts, root, folder, dvdd, show=None):
+    """The transient with the SAR, then the .ac runs; show gets each figure as it comes."""
+    write_spiceinit(folder)
+    lines = netlist_lines(deck, root, folder)
+    figures = run_ngspice(folder, "transient", lines)
+    if show:
+        for name, value in figures.items():
+            show(name, value, 10)
+
+    found = ac_runs(lines, parse_runs(texts, figures), folder, dvdd)
+    if show:
+        for name, value in found.items():
+            show(name, value, 6)
+    return {**figures, **found}
+
+
+def print_figure(name, value, digits):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gertune.cosim_ac", description=__doc__)
     parser.add_argument("deck", help="transient deck with the SAR instance xsar")
@@ -165,40 +222,7 @@ def main(argv=None):
         for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if variable not in os.environ:
                 raise BenchError(f"{variable} is not set")
-        write_spiceinit(folder)
-        lines = netlist_lines(Path(args.deck), root, folder)
-
-        figures = run_ngspice(folder, "transient", lines)
-        for name, value in figures.items():
-            print(f"{name} = {value:.10g}")
-
-        runs = []
-        for text in args.runs:
-            name, _, source = text.partition("=")
-            if not name or not source:
-                raise BenchError(f"run {text!r} is not NAME=CODE")
-            if source.isdigit():
-                code = int(source)
-            elif source in figures:
-                code = int(round(figures[source]))
-            else:
-                raise BenchError(f"the deck printed no figure {source}")
-            if not 0 <= code < 2 ** CODE_BITS:
-                raise BenchError(f"code {code} of run {name} is out of range")
-            runs.append((name, code))
-
-        sources = [f"vcode{bit} code{bit} 0 dc 0" for bit in range(CODE_BITS)]
-        sources += ["vreset reset 0 dc 0", "vstrobe strobe 0 dc 0"]
-        ac_lines = dc_sources(without_sar(lines)) + ["", "* code lines held by sources"] + sources
-        run_ngspice(folder, "ac", ac_lines + ac_control(runs, dvdd))
-
-        for name, code in runs:
-            freq, real, imag = read_wrdata(folder / f"{name}.txt", (3,))
-            dc_gain = abs(real[0] + 1j * imag[0])
-            if not 0.9 < dc_gain < 1.1:
-                raise BenchError(f"gain of {dc_gain:.3g} at {freq[0]:g} Hz in run {name}, "
-                                 "so the operating point is not the filter's")
-            print(f"{name} = {fc_3db(freq, real + 1j * imag) / 1e3:.6g}")
+        calibrate(Path(args.deck), args.runs, root, folder, dvdd, show=print_figure)
     except (BenchError, KeyError, OSError, ValueError) as error:
         sys.exit(f"gertune.cosim_ac: {error}")
 
