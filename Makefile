@@ -12,7 +12,8 @@ VVP = vvp -n
 # edge-sensitive path, so the log is kept and filtered
 IVERILOG_NOISE = sorry: ifnone with an edge-sensitive path
 
-.PHONY: all deps demo test sar-test sar-figures clean-rtl layout layout-png mismatch crossings doubled-reset
+.PHONY: all deps demo test sar-test sar-figures clean-rtl layout layout-png mismatch crossings doubled-reset \
+	model-codes model-drift model-yield
 
 all: build/rtl/sar_cosim.vvp
 
@@ -85,3 +86,13 @@ crossings: all layout
 
 doubled-reset: all layout
 	sh runs/doubled_reset.sh
+
+# the model's records outside CI, written to doc/records and build/records
+model-codes: all layout
+	PYTHONPATH=. $(PYTHON) runs/model/records.py codes
+
+model-drift: all layout
+	PYTHONPATH=. $(PYTHON) runs/model/records.py drift
+
+model-yield: all layout
+	PYTHONPATH=. $(PYTHON) runs/model/records.py yield
