@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Random replica-to-filter error (M3 against the quad, copy error, replica offset against Vx, CMFB offset) gave fc sigma of 1.4 to 3.3 %.
      - K3 = 4 Kn (M3 is four quad devices), copy mirrors of 256 um^2, IB copies of 256 um^2, CMFB inputs of 100 um^2, Vx about 0.33 V over two clock periods.
-     - Row fc_trim_mismatch (five fixed-seed samples). The model's yield is not built yet.
+     - Row fc_trim_mismatch (five fixed-seed samples). The model's 200-point yield (the note Records of the model).
    * - DR4
      - serious
      - StrongARM kickback on the replica's ramp nodes moved the trip point by 7 to 31 %.

@@ -1,11 +1,4 @@
-"""Block runs for the model's parameters, the model, and the transistor calibration at the same corner.
-
-Every block deck in benches/model is run through signoff's header and netlist,
-with the figures of the runs before it as parameters. The parameter file goes to
-$SIGNOFF_DIR/model_parameters.json, and the model is run on it. The transistor
-calibration is then run as the cal bench runs it, and fc_error_pct compares the
-two trimmed cutoffs.
-"""
+"""Block runs for the model's parameters, the model, and the transistor calibration at the same corner."""
 
 import argparse
 import json
@@ -113,10 +106,9 @@ def block_parameters(root, folder, show):
     show("gm_code12_us", gm[12] * 1e6)
     show("c3_code12_per_v2", c3[12])
 
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     return {
-        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        "temperature_c": temperature,
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
         "clock_period_us": 1.0,
         "integration_periods": 2,
         "ib_ua": [value * 1e6 for value in copies[0]],
@@ -161,7 +153,7 @@ def main(argv=None):
 
     try:
         dvdd = float(os.environ["SIGNOFF_DVDD"])
-        for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
             if variable not in os.environ:
                 raise BenchError(f"{variable} is not set")
         codes = [int(text) for text in args.ac_codes.split(",") if text.strip()]

@@ -1,9 +1,4 @@
-"""The model's records outside CI: calibration over every code, drift over temperature and a mismatch yield.
-
-Each record runs the model bench of runs/model/records.toml through signoff sim
-at typical, two runs at a time, and writes its table to doc/records/ and its
-summary to build/records/RECORD.md.
-"""
+"""The model's records outside CI: calibration over every code, drift over temperature and a mismatch yield."""
 
 import argparse
 import math

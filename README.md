@@ -86,13 +86,13 @@ Each block's shortest bench (gm, startup, comparator, cmfb, and cal for the whol
 | circuits | one hand-written SPICE subcircuit per block, and the levels filter, replica and gertune_analog |
 | layout | the Magic script of the drawn integrator, the EXTBlock step on its resistors and the script of its picture |
 | rtl | the SAR (sar_cal.sv), its d_cosim wrapper and its self-checking Icarus testbench |
-| benches | ngspice testbenches, one per figure group |
-| gertune | Python measurements (fc, THD, integrated noise), the two-deck calibration bench, the model-card check of every MOS and the plot |
-| tests | pytest tests of the measurements and the model-card check on inputs with known answers, in tests/cases |
+| benches | ngspice testbenches, one per figure group, and the model's block decks in benches/model |
+| gertune | Python measurements (fc, THD, integrated noise), the two-deck calibration bench, the model and its bench, the model-card check of every MOS and the plot |
+| tests | pytest tests of the measurements, the model and the model-card check on inputs with known answers, in tests/cases |
 | faults | planted faults, each a patch applied to a copy |
 | signoff | the two sign-off configurations, the copies of the locked limits and the pending list |
-| runs | the runs outside CI: crossings, doubled reset and the mismatch breakdown |
-| doc | the design review table, one note for each design failure met, the mismatch breakdown, the crossings and the plots |
+| runs | the runs outside CI: crossings, doubled reset, the mismatch breakdown and the model's records |
+| doc | the design review table, one note for each design failure met, the mismatch breakdown, the crossings, the model and its records (tables in doc/records), and the plots |
 
 ## Set-up and use
 
@@ -104,13 +104,12 @@ The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 
 
 `make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. CI (.ci/run) runs `make all layout sar-test test`, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml, and prints signoff/pending.
 
-The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset`, and `make mismatch`, whose results stand in the notes Crossings of the corners and Spread of the trimmed cutoff.
+The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset`, and `make mismatch`, whose results stand in the notes Crossings of the corners and Spread of the trimmed cutoff. `make model-codes`, `make model-drift` and `make model-yield` run the model's records, which stand in the note Records of the model.
 
 ## Not built yet
 
 The following parts of the specification are not built yet, and each stands in signoff/pending with its reason.
 
-- The Python model of gain error, HD3, noise and residual fc error, with its calibration record over all codes, drift over temperature and 200-point yield, and the row model_agreement.
 - The SAR's stock OpenROAD flow, the rows sar_slack and sar_route, and the SAR as the kit's standard cells in the supply bench, which row idd_off needs.
 - The planted faults in a block that moves a figure of the model, and in the SAR.
 - The datasheet.
