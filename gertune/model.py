@@ -134,11 +134,12 @@ def integrator_rate(gm, capacitance):
 
 def biquad(filt):
     """w0, Q and DC gain of the two-integrator loop, without the cells' excess phase."""
-    damping = 2 * filt.g2 + filt.gb2
-    w0 = math.sqrt((filt.ga2 * filt.gb1 + 2 * filt.g1 * damping) / (4 * filt.c1 * filt.c2))
-    bandwidth = damping / (2 * filt.c2) + filt.g1 / filt.c1
-    dc_gain = filt.ga1 * filt.ga2 / (filt.ga2 * filt.gb1 + 2 * filt.g1 * damping)
-    return w0, w0 / bandwidth, dc_gain
+    a1, b1 = integrator_rate(filt.ga1, filt.c1), integrator_rate(filt.gb1, filt.c1)
+    a2, b2 = integrator_rate(filt.ga2, filt.c2), integrator_rate(filt.gb2, filt.c2)
+    loss1, loss2 = filt.g1 / filt.c1, filt.g2 / filt.c2
+    w0 = math.sqrt(a2 * b1 + loss1 * (loss2 + b2))
+    bandwidth = loss1 + loss2 + b2
+    return w0, w0 / bandwidth, a1 * a2 / w0 ** 2
 
 
 def fc_of_biquad(w0, q):

@@ -24,18 +24,23 @@ PARAMETERS = "model_parameters.json"
 HOLD_OHM = 4e3
 SWINGS_V = [0.0, 0.175, 0.35, 0.525, 0.7]
 
+# frequencies of the decks' .ac runs
+PHASE_HZ = 100e3
+FILTER_HZ = [1e3, 10e3, 100e3]
+REPLICA_HZ = 10e3
+
 # the code of the SAR's first trial, at which the in-place capacitances are taken
 TRIAL_CODE = 1 << (CODE_BITS - 1)
 
 FALLBACK = "Transient op started"
 
 
-def block_run(name, values, root, folder):
-    """One deck of benches/model with the given parameters; its printed figures."""
+def block_run(name, values, root, folder, vectors=False):
+    """One deck of benches/model with the given parameters, also as vectors of its control block if asked; its printed figures."""
     lines = netlist_lines(root / DECKS / f"{name}.sp", root, folder)
-    given = []
-    for key, value in values.items():
-        given += [f".param {key}={value:.10g}", f".csparam {key}={{{key}}}"]
+    given = [f".param {key}={value:.10g}" for key, value in values.items()]
+    if vectors:
+        given += [f".csparam {key}={{{key}}}" for key in values]
     lines = lines[:3] + given + lines[3:]
     figures = run_ngspice(folder, f"model_{name}", lines)
 
@@ -43,6 +48,11 @@ def block_run(name, values, root, folder):
     if FALLBACK in (folder / f"model_{name}.log").read_text():
         raise BenchError(f"the operating point of model_{name}.sp was not found directly, see model_{name}.log")
     return figures
+
+
+def at_frequencies(freq, expected, name):
+    if len(freq) != len(expected) or not np.allclose(freq, expected, rtol=1e-6):
+        raise BenchError(f"{name} holds frequencies {list(freq)}, expected {expected}")
 
 
 def wanted(figures, names, deck):
@@ -65,15 +75,14 @@ def block_parameters(root, folder, show):
     ladder = wanted(block_run("ladder", {**bias, **trial}, root, folder),
                     ["ladder_ratio", "vth_v", "vx_v", "vcm_v", "reset_swing_mv", "source_ohm"], "ladder")
 
-    block_run("gm", {**currents, "vcm_v": ladder["vcm_v"]}, root, folder)
+    block_run("gm", {**currents, "vcm_v": ladder["vcm_v"]}, root, folder, vectors=True)
     gm, c3, delay, noise = [], [], [], []
     noise_hz = None
     for code in range(2 ** CODE_BITS):
         volts, current = read_wrdata(folder / f"gm_curve_{code}.txt", (2,))
         slope, cubic = blocks.odd_fit(volts, current)
         freq, real, imag = read_wrdata(folder / f"gm_phase_{code}.txt", (3,))
-        if len(freq) != 1:
-            raise BenchError(f"gm_phase_{code}.txt holds {len(freq)} points, expected one")
+        at_frequencies(freq, [PHASE_HZ], f"gm_phase_{code}.txt")
         freq_noise, density = read_wrdata(folder / f"gm_noise_{code}.txt", (2,))
         if noise_hz is not None and not np.array_equal(freq_noise, noise_hz):
             raise BenchError(f"gm_noise_{code}.txt has other frequencies than code 0")
@@ -84,14 +93,17 @@ def block_parameters(root, folder, show):
         noise.append(density)
 
     freq, *z = read_wrdata(block_run_file("filter", {**bias, **trial}, root, folder), (9,))
+    at_frequencies(freq, FILTER_HZ, "filter_z.txt")
     columns = [z[2 * k] + 1j * z[2 * k + 1] for k in range(4)]
     c1, c2, g1, g2 = blocks.integrator_loads(freq, columns)
 
     # the replica's own current across the hold resistors, taken off each held swing
     replica_current = gm[TRIAL_CODE] * (1 + c3[TRIAL_CODE] * ladder["vx_v"] ** 2) * ladder["vx_v"]
-    shift = {"hold_shift_v": replica_current * HOLD_OHM}
-    freq, *z = read_wrdata(block_run_file("replica", {**bias, **trial, **shift}, root, folder),
+    held = {"hold_shift_v": replica_current * HOLD_OHM}
+    held |= {f"swing_{k}": swing for k, swing in enumerate(SWINGS_V)}
+    freq, *z = read_wrdata(block_run_file("replica", {**bias, **trial, **held}, root, folder),
                            (1 + 2 * len(SWINGS_V),))
+    at_frequencies(freq, [REPLICA_HZ], "replica_z.txt")
     replica = [blocks.capacitance(freq[0], z[2 * k][0] + 1j * z[2 * k + 1][0]) for k in range(len(SWINGS_V))]
 
     comparator = wanted(block_run("comparator", trial, root, folder),

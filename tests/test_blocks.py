@@ -126,4 +126,8 @@ def test_block_run_passes_its_parameters(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert block_run("dac", {"vbp_drop_v": 1.037}, Path.cwd(), tmp_path) == {"vbn_v": 0.88}
     deck = (tmp_path / "model_dac.sp").read_text().splitlines()
-    assert deck[3:5] == [".param vbp_drop_v=1.037", ".csparam vbp_drop_v={vbp_drop_v}"]
+    assert deck[3] == ".param vbp_drop_v=1.037"
+    assert not any(line.startswith(".csparam vbp_drop_v") for line in deck)
+    block_run("gm", {"current_0": 7.4e-7}, Path.cwd(), tmp_path, vectors=True)
+    deck = (tmp_path / "model_gm.sp").read_text().splitlines()
+    assert deck[3:5] == [".param current_0=7.4e-07", ".csparam current_0={current_0}"]

@@ -4,7 +4,7 @@ the replica's output capacitance at swings across its ramp
 
 * vbp_drop_v and vbn_v come from the bias run, current_16 from the dac run, and
 * hold_shift_v, the swing that the replica's own current makes across the two
-* resistors, from the gm and ladder runs
+* resistors, from the gm and ladder runs; swing_0 to swing_4 are the held swings
 vavdd avdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
@@ -30,11 +30,11 @@ rrn xrep.rampn hn 2k
 itest xrep.rampn xrep.rampp dc 0 ac 1
 .nodeset v(xrep.xcmp.q)=0 v(xrep.xcmp.qb)={vdd}
 .ends
-xh0 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing=0 current={current_16}
-xh1 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing=0.175 current={current_16}
-xh2 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing=0.35 current={current_16}
-xh3 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing=0.525 current={current_16}
-xh4 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing=0.7 current={current_16}
+xh0 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_0} current={current_16}
+xh1 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_1} current={current_16}
+xh2 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_2} current={current_16}
+xh3 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_3} current={current_16}
+xh4 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_4} current={current_16}
 
 .control
 set num_threads=1
@@ -43,11 +43,11 @@ set wr_singlescale
 * 10 kHz, because the ramp charges the capacitance seen at low frequency, which
 * is about 0.4 % above that at 1 MHz
 ac lin 1 10k 10k
-let swing_0 = v(xh0.xrep.rampp) - v(xh0.xrep.rampn)
-let swing_1 = v(xh1.xrep.rampp) - v(xh1.xrep.rampn)
-let swing_2 = v(xh2.xrep.rampp) - v(xh2.xrep.rampn)
-let swing_3 = v(xh3.xrep.rampp) - v(xh3.xrep.rampn)
-let swing_4 = v(xh4.xrep.rampp) - v(xh4.xrep.rampn)
-wrdata replica_z.txt swing_0 swing_1 swing_2 swing_3 swing_4
+let impedance_0 = v(xh0.xrep.rampp) - v(xh0.xrep.rampn)
+let impedance_1 = v(xh1.xrep.rampp) - v(xh1.xrep.rampn)
+let impedance_2 = v(xh2.xrep.rampp) - v(xh2.xrep.rampn)
+let impedance_3 = v(xh3.xrep.rampp) - v(xh3.xrep.rampn)
+let impedance_4 = v(xh4.xrep.rampp) - v(xh4.xrep.rampn)
+wrdata replica_z.txt impedance_0 impedance_1 impedance_2 impedance_3 impedance_4
 .endc
 .end

@@ -186,6 +186,17 @@ def relative_sigma(values):
     return statistics.stdev(values) / abs(statistics.mean(values))
 
 
+def copy_sigma(copies):
+    """Relative sigma of one copy's own part, from each copy against the mean of all six in its sample.
+
+    The shared reference moves every copy alike and cancels between the filter and
+    the replica. Against a mean that holds the copy itself, the own part reads
+    sqrt(5/6) low, which is put back.
+    """
+    ratios = copies / copies.mean(axis=0)
+    return math.sqrt(np.mean(ratios.var(axis=1, ddof=1)) * len(copies) / (len(copies) - 1))
+
+
 def yield_record():
     nominal = OUT / "yield_blocks"
     simulate(CONFIG, "blocks", nominal)
@@ -203,7 +214,7 @@ def yield_record():
         "comparator trip, % of Vth (comparator)": statistics.stdev(
             sample_column(runs["comparator"], "comparator", "trip_error_pct")) / 100,
         "ladder ratio (ladder)": relative_sigma(sample_column(runs["ladder"], "ladder", "ladder_ratio")),
-        "one DAC copy's current (dac_copies)": math.sqrt(np.mean([relative_sigma(row) ** 2 for row in copies])),
+        "one DAC copy's current against the others (dac_copies)": copy_sigma(copies),
     }
     gm, ramp, trip, ladder, copy = sigmas.values()
 

@@ -9,10 +9,13 @@ The command bench `model` of signoff/gertune.toml runs the block decks of benche
 Each transconductor drives G (V1 - V2)/2 into each side of its output pair, because its loads supply the mean current. An output pair with differential capacitance C and conductance g therefore obeys 2 C dV/dt + 2 g V = sum of G Vin over its cells. int1 carries gm_a1 on the input and gm_b1 on the negated output, and int2 carries gm_a2 on int1's output and gm_b2 on its own negated output, so
 
     H(s) = Ga1 Ga2 / [(2 C1 s + 2 g1)(2 C2 s + 2 g2 + Gb2) + Ga2 Gb1]
-    w0^2 = [Ga2 Gb1 + 2 g1 (2 g2 + Gb2)] / (4 C1 C2)
-    w0/Q = (2 g2 + Gb2)/(2 C2) + g1/C1
-    H(0) = Ga1 Ga2 / [Ga2 Gb1 + 2 g1 (2 g2 + Gb2)]
-    fc = f0 sqrt(a + sqrt(a^2 + 1)),  a = 1 - 1/(2 Q^2)
+
+Each cell's rate on its integrator is G/(2 C), a1 and b1 on int1 and a2 and b2 on int2, and each integrator loses g/C. Then
+
+    w0^2 = a2 b1 + (g1/C1)(g2/C2 + b2)
+    w0/Q = g1/C1 + g2/C2 + b2
+    H(0) = a1 a2 / w0^2
+    fc = f0 sqrt(k + sqrt(k^2 + 1)),  k = 1 - 1/(2 Q^2)
 
 With equal G, C1 = 2 C2 and no conductance, Q is 1/sqrt(2) and fc equals f0 = G/(2 pi 2 sqrt(2) C2). Each cell also lags by an excess delay tau, so its transconductance is G exp(-s tau). The model solves fc on |H(j 2 pi f)| with that delay. The gain error is 100 (H(0) - 1).
 
@@ -62,7 +65,7 @@ The trimmed fc against 100 kHz is the product of the terms below, which the benc
 
 | Key | Unit | Block run |
 |---|---|---|
-| ib_ua | uA | dac: each DAC copy at the 32 codes, vbp held at biasgen's level |
+| ib_ua | uA | dac: the DAC's first copy at the 32 codes, vbp held at biasgen's level |
 | gm_us, c3_per_v2 | uS, 1/V^2 | gm: gm_cell at each code's current, DC sweep of the differential input over ±0.5 V, odd part fitted over ±0.4 V to v, v^3, v^5, v^7 |
 | gm_delay_ns | ns | gm: phase of the transconductance at 100 kHz |
 | noise_hz, noise_pa_rthz | Hz, pA/rtHz | gm: .noise of the output current difference, 1 Hz to 100 kHz, default solver |
