@@ -36,4 +36,4 @@ The replica deck takes its admittance at 10 kHz, and the filter deck takes its o
 | 1 | every capacitance at 1 MHz | 0.03 % | 0.06 % | 3.03 % (code 4 against 5) |
 | 2 | the replica's capacitance at 10 kHz and the filter's at 100 kHz | 0.020 % | 0.050 % | 0.031 % |
 
-The second attempt's figures are from the model bench at commit f6d20ea (the note Model of the trimmed filter, section Agreement with the transistors). The trip now lies 0.24 % above code 5's Gm at fast, 0.38 % above code 22's at slow and 0.53 % above code 12's at typical. The cap_ratio bench measures at 1 to 2 MHz, so it does not see the replica's extra 0.4 % at low frequency, which the model's cap_ratio term shows (+0.33 % at typical).
+The second attempt's figures are from the model bench at commit f6d20ea, and the same figures came again at commit b5c7e49 (the note Model of the trimmed filter, section Agreement with the transistors). The trip now lies 0.24 % above code 5's Gm at fast, 0.38 % above code 22's at slow and 0.53 % above code 12's at typical. The cap_ratio bench measures at 1 to 2 MHz, so it does not see the replica's extra 0.4 % at low frequency, which the model's cap_ratio term shows (+0.33 % at typical).

@@ -78,13 +78,13 @@ The trimmed fc against 100 kHz is the product of the terms below, which the benc
 | offset_pct | % | zero without mismatch, since the measured lag holds the comparator's whole trip |
 | clock_period_us, integration_periods | us | 1 us and two periods, as sar_cal runs |
 
-The bias run starts biasgen from zero supplies in a transient and holds its settled vbp and vbn for the other decks, because a plain operating point of the beta multiplier is not found reliably. The comparator deck keeps biasgen itself, because held bias lines lengthen the lag by about 0.2 ns. The in-place decks run at the current of the SAR's first trial code 16. Every operating point must converge without ngspice's transient fallback, or the bench stops. The block runs take 50 s at typical and 51 s at slow, and the transistor calibration 181 s and 267 s.
+The bias run starts biasgen from zero supplies in a transient and holds its settled vbp and vbn for the other decks, because a plain operating point of the beta multiplier is not found reliably. The comparator deck keeps biasgen itself, because held bias lines lengthen the lag by about 0.2 ns. The in-place decks run at the current of the SAR's first trial code 16. Every operating point must converge without ngspice's transient fallback, or the bench stops. In the runs below the block runs took 48 s at typical, 64 s at slow and 60 s at fast, and the transistor calibration 192 s, 288 s and 161 s.
 
 The replica's capacitance is taken at 10 kHz because the ramp charges the capacitance seen at low frequency, which is 0.4 % above that at 1 MHz (the note Agreement of the model at the fast corner). The filter's capacitances are taken at 100 kHz, where they differ from those at 1 MHz by less than 0.01 %.
 
 ## Agreement with the transistors
 
-Runs of 2026-12-25 at commit f6d20ea, `signoff sim signoff/gertune.toml model --corner CORNER --out build/model_CORNER`. The integrator is its extracted layout and every other cell its schematic.
+Runs of 2026-12-25 at commit b5c7e49, `signoff sim signoff/gertune.toml model --corner CORNER --out build/model_CORNER`, one corner at a time. The integrator is its extracted layout and every other cell its schematic.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -114,7 +114,9 @@ Runs of 2026-12-25 at commit f6d20ea, `signoff sim signoff/gertune.toml model --
 
 The offset, replica_mismatch and gm_ratio terms are zero without mismatch. The ladder's 4.54 % margin is spent almost entirely by the replica's capacitance, which falls by 8 % over the ramp.
 
-The transistor calibration's DC gain at 1 kHz at typical is 0.9968, against the model's 0.9969. The model's HD3 comes from gm_cell's c3 alone and leaves out every other nonlinearity, such as the swing-dependent capacitance that the replica deck measures on the comparator's input pairs and their copies in cal_dummy, of which int1 carries two. The thd bench's -62.6 dBc at slow is therefore 6.7 dB above the model's -69.3 dBc. The noise bench is run at 70 C, which no CI corner of the model bench reaches.
+The transistor calibration's DC gain at 1 kHz at typical is 0.9968, against the model's 0.9969. The model's HD3 comes from gm_cell's c3 alone and leaves out every other nonlinearity, such as the swing-dependent capacitance that the replica deck measures on the comparator's input pairs and their copies in cal_dummy, of which int1 carries two. The thd bench's THD of -62.6 dBc at slow in the last CI run, which holds every nonlinearity of the filter with its extracted integrators, is 6.7 dB above the model's HD3 of -69.3 dBc.
+
+The noise bench runs at slow and 70 C, which no CI corner of the model bench reaches. The block runs alone at slow and 70 C (`signoff sim runs/model/records.toml blocks --corner slow --samples 0 --at temp=70`, 2026-12-25, commit b5c7e49) give the model's input noise as 60.8 uVrms, against the noise bench's 63.4 uVrms in the last CI run.
 
 ## Outside the model
 
