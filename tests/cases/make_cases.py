@@ -36,12 +36,17 @@ def write_cases(folder):
     # ideal design for the model: Butterworth at 100 kHz at code 12, and a ladder ratio whose
     # trip lies halfway between codes 12 and 13
     params = butterworth_parameters()
-    (folder / "model_butterworth.json").write_text(json.dumps(params, indent=1) + "\n")
+    (folder / "model_butterworth.json").write_text(json_lines(params))
     (folder / "model_butterworth.toml").write_text(toml(params))
     missing = {key: value for key, value in params.items() if key != "vth_v"}
-    (folder / "model_missing_key.json").write_text(json.dumps(missing, indent=1) + "\n")
-    text = json.dumps(params, indent=1)
+    (folder / "model_missing_key.json").write_text(json_lines(missing))
+    text = json_lines(params)
     (folder / "model_garbled.json").write_text(text[: len(text) // 2] + "\n")
+
+
+def json_lines(params):
+    """JSON with one key to a line."""
+    return "{\n" + ",\n".join(f" {json.dumps(key)}: {json.dumps(value)}" for key, value in params.items()) + "\n}\n"
 
 
 def dac_gm(code, gm_nominal):
