@@ -12,9 +12,9 @@ VVP = vvp -n
 # edge-sensitive path, so the log is kept and filtered
 IVERILOG_NOISE = sorry: ifnone with an edge-sensitive path
 
-.PHONY: all deps demo test sar-test sar-figures clean-rtl layout layout-png mismatch crossings doubled-reset
+.PHONY: all deps demo test sar-test sar-figures sar-flow sar-flow-figures clean-rtl layout layout-png mismatch crossings doubled-reset
 
-all: build/rtl/sar_cosim.vvp
+all: build/rtl/sar_cosim.vvp build/sar/sar_digital.spice
 
 PYTHON = python3
 PYTHON_EXE ?= python3
@@ -59,6 +59,34 @@ sar-figures: build/rtl/sar_tb.vvp
 
 clean-rtl:
 	rm -rf build/rtl
+
+# the stock OpenROAD flow, up to the finished layout; its own make misses a
+# changed configuration, so every run starts from an empty folder
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/sar_cal/base
+FLOW_INPUTS = rtl/sar_cal.sv flow/run.sh flow/config.mk flow/sar_cal.sdc flow/make_tracks.tcl flow/fastroute.tcl
+
+sar-flow:
+	rm -rf build/flow
+	mkdir -p build/flow
+	sh flow/run.sh build/flow > build/flow/flow.log 2>&1 || { tail -n 30 build/flow/flow.log; exit 1; }
+	$(PYTHON) -m gertune.flow_report build/flow
+
+# the flow again in the bench's own folder, for sign-off
+sar-flow-figures:
+	@test -n "$(SIGNOFF_DIR)" || { echo "SIGNOFF_DIR is not set" >&2; exit 1; }
+	@sh flow/run.sh $(SIGNOFF_DIR)/flow > $(SIGNOFF_DIR)/flow.log 2>&1 \
+		|| { tail -n 30 $(SIGNOFF_DIR)/flow.log >&2; exit 1; }
+	@$(PYTHON) -m gertune.flow_report $(SIGNOFF_DIR)/flow
+
+# The supply bench takes the SAR from the final netlist and its extracted
+# wire capacitance, because the clock tree that runs through power-down is
+# built after synthesis and its wires are known only once routed. The build
+# therefore runs the whole flow, about a minute on one core.
+$(FLOW_RESULTS)/6_final.v: $(FLOW_INPUTS)
+	$(MAKE) sar-flow
+
+build/sar/sar_digital.spice: $(FLOW_RESULTS)/6_final.v flow/sar_spice.py
+	$(PYTHON) flow/sar_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
 
 # the integrator drawn from the kit's generators; magic reads stdin after a
 # failing script, so it is given none and the GDS is checked instead
