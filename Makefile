@@ -14,7 +14,7 @@ IVERILOG_NOISE = sorry: ifnone with an edge-sensitive path
 
 .PHONY: all deps demo test sar-test sar-figures sar-flow sar-flow-figures clean-rtl layout layout-png mismatch crossings doubled-reset
 
-all: build/rtl/sar_cosim.vvp build/sar/sar_digital.spice
+all: build/rtl/sar_cosim.vvp build/sar/sar_cells.spice
 
 PYTHON = python3
 PYTHON_EXE ?= python3
@@ -79,13 +79,13 @@ sar-flow-figures:
 	@$(PYTHON) -m gertune.flow_report $(SIGNOFF_DIR)/flow
 
 # The supply bench takes the SAR from the final netlist and its extracted
-# wire capacitance, because the clock tree that runs through power-down is
-# built after synthesis and its wires are known only once routed. The build
-# therefore runs the whole flow, about a minute on one core.
+# wire capacitance, because the clock tree and the buffers that leak in
+# power-down are added after synthesis and their wires are known only once
+# routed. The build therefore runs the whole flow, about a minute on one core.
 $(FLOW_RESULTS)/6_final.v: $(FLOW_INPUTS)
 	$(MAKE) sar-flow
 
-build/sar/sar_digital.spice: $(FLOW_RESULTS)/6_final.v flow/sar_spice.py
+build/sar/sar_cells.spice: $(FLOW_RESULTS)/6_final.v flow/sar_spice.py
 	$(PYTHON) flow/sar_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
 
 # the integrator drawn from the kit's generators; magic reads stdin after a

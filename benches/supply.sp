@@ -1,5 +1,6 @@
 supply current after calibration and in power-down
 .include benches/sar_cosim.inc
+.include build/sar/sar_cells.spice
 .include circuits/filter.spice
 .include circuits/replica.spice
 .include circuits/gertune_analog.spice
@@ -19,6 +20,15 @@ xren ens en 0 rppd w=1u l=3.5u b=0
 
 xsar clk en ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
 
+* the SAR as the kit's cells, held in power-down on its own dvdd meter
+* In power-down every flop of the SAR is held in reset and no clock passes its
+* root gate, so a copy with en tied low draws the SAR's power-down current at
+* every instant. The calibration runs on the cosimulated SAR, because the
+* chip's transient with the cells switching stops on a time step too small.
+vdvdd_sar dvdd_sar 0 dc {dvdd} pwl(0 0 1u {dvdd})
+xsar_cells clk 0 ready cmp held4 held3 held2 held1 held0 held_reset held_strobe held_done
++ dvdd_sar 0 sar_cells
+
 * inputs held at 1.65 V by the driver, which stays up when the filter is off
 vin in 0 dc 1.65 pwl(0 0 1u 1.65)
 xrsp in inp 0 rppd w=1u l=3.5u b=0
@@ -35,7 +45,7 @@ set num_threads=1
 
 * klu solves this circuit several times faster than the default solver
 option klu
-save v(done) i(vavdd) i(vdvdd) i(vvref)
+save v(done) i(vavdd) i(vdvdd) i(vvref) i(vdvdd_sar)
 tran 20n 70u
 
 let half = dvdd/2
@@ -51,13 +61,16 @@ let total = -(i(vavdd) + i(vdvdd) + i(vvref))
 meas tran active avg total from=44u to=49u
 meas tran avdd_active avg i(vavdd) from=44u to=49u
 
-* power-down, 15 us after en falls
-* dvdd is left out, because the sar is not yet its standard cells
+* power-down, 15 us after en falls, over five whole clock periods
 let analog = -(i(vavdd) + i(vvref))
-meas tran off avg analog from=65u to=70u
+meas tran off_analog avg analog from=65u to=70u
+meas tran off_dvdd avg i(vdvdd) from=65u to=70u
+meas tran off_sar avg i(vdvdd_sar) from=65u to=70u
 let idd_active_ua = active*1e6
 let avdd_active_ua = -avdd_active*1e6
-let idd_off_analog_ua = off*1e6
-print idd_active_ua avdd_active_ua idd_off_analog_ua
+let idd_off_analog_ua = off_analog*1e6
+let sar_off_ua = -off_sar*1e6
+let idd_off_ua = idd_off_analog_ua - off_dvdd*1e6 + sar_off_ua
+print idd_active_ua avdd_active_ua idd_off_ua idd_off_analog_ua sar_off_ua
 .endc
 .end

@@ -14,15 +14,21 @@ export NUM_CORES = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
+# no port buffers, because their leakage counts in the power-down current and
+# every port faces a level shifter beside the SAR
+export DONT_BUFFER_PORTS = 1
+
 # timing at both library corners, so that setup and hold are repaired at each
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# the Liberty's fanout limit of 8 holds on the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The Liberty's fanout limit of 8 holds on the clock tree too. The tree is
+# built from the smallest buffer, without insertion delay or dummy loads,
+# because at 1 MHz its leakage matters more than its skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_1 -no_insertion_delay -dont_use_dummy_load
 
 # tracks on the cells' own grid
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -13,67 +13,79 @@ module sar_cal (
 
   localparam logic [4:0] IDLE_CODE = 5'b10000;
 
+  logic       run_clk;
   logic [1:0] en_sync;
   logic [1:0] ready_sync;
   logic       run_n;
   logic       clock_enable;
   logic       sar_clk;
 
-  logic [1:0] settle;
-  logic       trial;
   logic [2:0] phase;
   logic [2:0] position;
   logic [4:0] trial_mask;
+  logic       settling;
 
-  // synchronisers on the free-running clock
-  always_ff @(posedge clk or negedge en)
+  // root clock gate
+  // en opens it directly, so that no clock runs in power-down. en is
+  // asynchronous to clk, so the first pulse after it rises can be short, but
+  // every flop that the pulse reaches has just left its reset and only the
+  // first stage of each synchroniser has a 1 to take.
+  sg13g2_lgcp_1 root_gate (
+    .GCLK (run_clk),
+    .CLK  (clk),
+    .GATE (en)
+  );
+
+  // synchronisers
+  // The first stages take en and run_n, which are high whenever those stages
+  // are out of reset, in place of a constant 1. A constant would need the
+  // kit's tie cell, whose internal node is held only by a diode-connected
+  // transistor and stopped the chip's transient with a time step too small.
+  always_ff @(posedge run_clk or negedge en)
     if (!en)
       en_sync <= 2'b00;
     else
-      en_sync <= {en_sync[0], 1'b1};
+      en_sync <= {en_sync[0], en};
 
   assign run_n = en & ready;
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge run_clk or negedge run_n)
     if (!run_n)
       ready_sync <= 2'b00;
     else
-      ready_sync <= {ready_sync[0], 1'b1};
+      ready_sync <= {ready_sync[0], run_n};
 
-  // clock gate
-  // The gate also closes after done, so the SAR flops are quiet in power-down
-  // and once the code is held.
+  // search clock gate
+  // The gate also closes after done, so the SAR flops are quiet once the code
+  // is held.
   assign clock_enable = en_sync[1] & ~done;
 
   sg13g2_lgcp_1 clock_gate (
     .GCLK (sar_clk),
-    .CLK  (clk),
+    .CLK  (run_clk),
     .GATE (clock_enable)
   );
 
   // search
   // run_n is released asynchronously, but every flop below holds its reset
   // value until ready_sync[1] rises two edges later, so the release is safe.
+  // position counts the settling edges down from 7 to 4 before it counts the
+  // bits, and phase starts from 7, so no flop of its own marks the settling.
   assign trial_mask = 5'b00001 << position;
+  assign settling   = position > 3'd4;
 
   always_ff @(posedge sar_clk or negedge run_n)
     if (!run_n) begin
-      settle   <= 2'd0;
-      trial    <= 1'b0;
-      phase    <= 3'd0;
-      position <= 3'd4;
+      phase    <= 3'd7;
+      position <= 3'd7;
       code     <= IDLE_CODE;
       reset    <= 1'b1;
       strobe   <= 1'b0;
       done     <= 1'b0;
     end else if (!done) begin
-      if (!trial) begin
-        if (ready_sync[1]) begin
-          if (settle == 2'd3)
-            trial <= 1'b1;
-          else
-            settle <= settle + 2'd1;
-        end
+      if (settling) begin
+        if (ready_sync[1])
+          position <= position - 3'd1;
       end else begin
         case (phase)
           3'd2: begin
@@ -91,7 +103,6 @@ module sar_cal (
               code  <= cmp ? code & ~trial_mask : code;
               reset <= 1'b1;
               done  <= 1'b1;
-              trial <= 1'b0;
             end else begin
               code     <= (cmp ? code & ~trial_mask : code) | (trial_mask >> 1);
               reset    <= 1'b1;
