@@ -45,8 +45,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR7
      - serious
      - The clock runs in power-down and twenty flops of the cell library draw 0.4 to 0.5 uA of dvdd, which the cosimulated SAR does not show.
-     - sg13g2_lgcp_1 gates the SAR's clock from the synchronised en.
-     - supply bench at fast. Row idd_off is pending until the SAR is simulated as the kit's standard cells.
+     - sg13g2_lgcp_1 gates the SAR's clock from the synchronised en. After the first transistor run a second one gates the root clock with en itself, and the cells' leakage was cut (the note Power-down current of the SAR).
+     - supply bench at fast, row idd_off, with a copy of the SAR's cells held in power-down.
    * - DR8
      - moderate
      - With K3 = Kn the source node S settled in 1.0 to 1.6 us, so one reset cycle left part of a code step in the ramp.

@@ -64,6 +64,20 @@ Each block's shortest bench (gm, startup, comparator, cmfb, and cal for the whol
 | bias start-up | 1.69 us | 4.00 us | 2.36 us | 2.02 us |
 | Gm-versus-IB slope | 0.498 | 0.510 | 0.511 | 0.498 |
 
+## SAR
+
+The SAR is taken through the stock OpenROAD flow on ihp-sg13g2 by `make sar-flow` (the note SAR implementation). A root clock gate enabled by en stops every clock in power-down, and the clock tree and ports are built for low leakage (the note Power-down current of the SAR). The supply bench runs the calibration on the cosimulated SAR and holds a copy of the SAR's cells in power-down beside it, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). The figures below are from `signoff sim signoff/gertune.toml sar_flow --corner typical` and `signoff sim signoff/gertune.toml supply --corner typical,fast --samples 0` on 2026-12-25, on the files of commit 99d3e99, not from a CI run. The slow corner and the mismatch samples of the supply bench were not run.
+
+| Row | Limit | Typical | Fast |
+|---|---|---|---|
+| worst setup and hold slack at the slow and fast Liberty, 5 % derate (sar_slack) | at least 0 ns | 0.11 ns | |
+| routing violations (sar_route) | 0 | 0 | |
+| power-down current, avdd, vref and dvdd (idd_off) | at most 0.5 uA | 0.033 uA | 0.462 uA |
+| of which the SAR's cells on dvdd | | 0.028 uA | 0.455 uA |
+| active supply current | at most 250 uA | 177.7 uA | 181.5 uA |
+
+The planted fault sar_lsb_decision keeps the last bit on the wrong sense of cmp. In a patched copy `make -s sar-figures` printed 188 failures, where the clean tree prints 0.
+
 ## Ports
 
 | Pin | Direction | Domain | Function |
@@ -86,9 +100,10 @@ Each block's shortest bench (gm, startup, comparator, cmfb, and cal for the whol
 | circuits | one hand-written SPICE subcircuit per block, and the levels filter, replica and gertune_analog |
 | layout | the Magic script of the drawn integrator, the EXTBlock step on its resistors and the script of its picture |
 | rtl | the SAR (sar_cal.sv), its d_cosim wrapper and its self-checking Icarus testbench |
+| flow | the SAR's configuration of the stock OpenROAD flow, its script and the script that types its final netlist into the kit's standard cells |
 | benches | ngspice testbenches, one per figure group |
-| gertune | Python measurements (fc, THD, integrated noise), the two-deck calibration bench, the model-card check of every MOS and the plot |
-| tests | pytest tests of the measurements and the model-card check on inputs with known answers, in tests/cases |
+| gertune | Python measurements (fc, THD, integrated noise), the two-deck calibration bench, the reader of the flow's reports, the model-card check of every MOS and the plot |
+| tests | pytest tests of the measurements, the flow's report reader, the netlist script and the model-card check on inputs with known answers, in tests/cases |
 | faults | planted faults, each a patch applied to a copy |
 | signoff | the two sign-off configurations, the copies of the locked limits and the pending list |
 | runs | the runs outside CI: crossings, doubled reset and the mismatch breakdown |
@@ -96,13 +111,13 @@ Each block's shortest bench (gm, startup, comparator, cmfb, and cal for the whol
 
 ## Set-up and use
 
-The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT) and signoff, the project's sign-off command, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 13, Yosys and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT) and signoff, the project's sign-off command, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
     make demo
     make test
     make layout
 
-`make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. CI (.ci/run) runs `make all layout sar-test test`, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml, and prints signoff/pending.
+`make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make sar-flow` takes the SAR through the stock OpenROAD flow into build/flow and prints its worst slack and routing violations (the note SAR implementation). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. CI (.ci/run) runs `make all layout sar-test test`, where `make all` also runs the SAR's flow and writes its transistor netlist, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml, and prints signoff/pending.
 
 The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset`, and `make mismatch`, whose results stand in the notes Crossings of the corners and Spread of the trimmed cutoff.
 
@@ -111,8 +126,8 @@ The runs that stay outside CI are make targets whose results are recorded in doc
 The following parts of the specification are not built yet, and each stands in signoff/pending with its reason.
 
 - The Python model of gain error, HD3, noise and residual fc error, with its calibration record over all codes, drift over temperature and 200-point yield, and the row model_agreement.
-- The SAR's stock OpenROAD flow, the rows sar_slack and sar_route, and the SAR as the kit's standard cells in the supply bench, which row idd_off needs.
-- The planted faults in a block that moves a figure of the model, and in the SAR.
+- The calibration of the supply bench on the SAR's cells, which stops on a time step too small, and the SAR's own dvdd current in idd_active_ua.
+- The planted fault in a block that moves a figure of the model.
 - The datasheet.
 - The layouts of every block other than the integrator. biasgen and cal_dac, which bias the drawn integrator's cm_loop bench, are schematics, so signoff holds that row open although its figure is met.
 - The project's own script for two of the kit's layout rules (LU.b and the wide-metal spacing). DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so this script is not written.
