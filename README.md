@@ -16,35 +16,38 @@ The transconductor is the antiphase common-source cell with current feedback. Mi
 
 ## Results
 
-Every figure below is from `bash .ci/run` in a clean clone at commit b97e8d0 on 2026-12-25, which ran `signoff run` on signoff/gertune.toml and signoff/integrator.toml (both SIGNOFF OPEN, every open item in signoff/pending) in 28 minutes on 8 cores. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. No figure is from the model yet.
+Every figure below is from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean clone at commit 892c340 on 2026-12-25. It ran `signoff run` on signoff/gertune.toml, which ended SIGNOFF PASS with 30 of 30 rows and 3 planted faults passed, and on signoff/integrator.toml, which ended SIGNOFF OPEN with its one row held in signoff/pending. The run took 1,801 s on 8 cores, while two supply simulations outside CI shared the machine for its first 12 minutes. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. The gertune datasheet gives every figure with its conditions and source.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| fc after calibration (fc_trim) | 95 to 105 kHz | 100.65 kHz | 100.92 kHz | 100.97 kHz |
-| fc after calibration, 20 mismatch samples | 95 to 105 kHz | 98.29 to 102.11 kHz | | |
+| fc after calibration (fc_trim) | 95 to 105 kHz | 100.55 kHz | 100.83 kHz | 100.86 kHz |
+| fc after calibration, 20 mismatch samples | 95 to 105 kHz | 98.19 to 102.00 kHz | | |
 | fc after calibration, sigma over mean of 20 samples (fc_trim_sigma) | at most 1.25 % | 1.058 % | | |
-| fc at the nominal code 12, untrimmed | printed | 100.65 kHz | 85.13 kHz | 119.70 kHz |
+| fc at the nominal code 12, untrimmed | printed | 100.55 kHz | 85.04 kHz | 119.56 kHz |
 | code found | 4 to 24 at typical | 12 | 22 | 5 |
 | enable to done (cal_time) | at most 40 us | 38.50 us | 38.50 us | 37.50 us |
-| THD, 400 mVpp at 10 kHz, extracted integrator | at most -40 dBc | | -62.6 dBc | |
+| model fc after trim against the transistors (model_agreement) | at most 3 % | 0.019 % | 0.045 % | 0.031 % |
+| THD, 400 mVpp at 10 kHz, extracted integrator | at most -40 dBc | | -62.5 dBc | |
 | input noise, 1 Hz to 100 kHz, 70 C | at most 150 uVrms | | 63.4 uVrms | |
 | active supply current | at most 250 uA | 177.7 uA | | |
-| power-down current (idd_off) | at most 0.5 uA | | | pending |
-| power-down current of the analog blocks | at most 0.5 uA | | | 0.0068 uA (five samples up to 0.0068) |
+| power-down current, avdd, vref and dvdd, clock running (idd_off) | at most 0.5 uA | 0.033 uA | | 0.462 uA |
+| power-down current of the analog blocks, five samples after a 10 us enable | at most 0.5 uA | | | up to 0.0070 uA |
 | CMFB phase margin, worst of three loops at codes 0, 16 and 31 | at least 55 deg | 62.2 deg | 64.0 deg | 60.0 deg |
 | bias start-up to 1 % | at most 5 us | 2.20 us | 2.44 us | 2.18 us |
 | Gm-versus-IB slope | 0.45 to 0.55 | 0.504 | 0.498 | 0.511 |
 | Gm at code 12 | 6.75 to 7.45 uS | 7.26 uS | | |
 | SAR testbench failures in Icarus | 0 | 0 | | |
-| output common-mode error, code 0 / 31 | at most 1 mV | 0.23 / 0.09 mV | 0.22 / 0.08 mV | 0.28 / 0.10 mV |
-| capacitance of int1 and twice int2 against the replica, codes 0 and 31 | within 0.5 % | 0.21 % | 0.18 % | 0.26 % |
-| fc after a calibration on a 100 us supply ramp | 95 to 105 kHz | 98.55 kHz | | |
-| fc after a 0.5 us en glitch, and restart to done | 95 to 105 kHz, 30 to 40 us | 100.65 kHz, 38.0 us | | |
-| comparator trip error on the ramp | within 0.5 % | -0.002 % | 0.032 % | -0.029 % |
-| comparator trip sigma, 20 samples (comparator_offset) | at most 0.5 % | 0.502 % (pending) | | |
-| preamplifier lag on the ramp | 6.1 to 11.1 ns | 8.56 ns | 9.22 ns | 8.05 ns |
+| SAR worst slack at the slow and fast Liberty, 5 % derate (sar_slack) | at least 0 ns | 0.11 ns | | |
+| SAR routing violations (sar_route) | 0 | 0 | | |
+| output common-mode error, code 0 / 31 | at most 1 mV | 0.23 / 0.09 mV | 0.21 / 0.09 mV | 0.28 / 0.10 mV |
+| capacitance of int1 and twice int2 against the replica, codes 0 and 31 | within 0.5 % | 0.20 % | 0.17 % | 0.24 % |
+| fc after a calibration on a 100 us supply ramp | 95 to 105 kHz | 100.55 kHz | | |
+| fc after a 0.5 us en glitch, and restart to done | 95 to 105 kHz, 30 to 40 us | 100.55 kHz, 38.0 us | | |
+| comparator trip error on the ramp | within 0.5 % | 0.034 % | 0.064 % | -0.005 % |
+| comparator trip sigma, 20 samples (comparator_offset) | at most 0.5 % | 0.477 % | | |
+| preamplifier lag on the ramp | 6.1 to 11.1 ns | 9.26 ns | 9.83 ns | 8.52 ns |
 
-The trimmed cutoff's spread is broken down into its terms in the note Spread of the trimmed cutoff. The calibration target was set again after the replica's load changed (the note Calibration target after the replica's new load).
+The power-down figure at typical is printed by the same bench but not judged there. The trimmed cutoff's spread is broken down into its terms in the note Spread of the trimmed cutoff. The model and its records over the codes, over temperature and over mismatch are described in the notes Model of the trimmed filter and Records of the model.
 
 ## Drawn integrator
 
@@ -66,17 +69,7 @@ Each block's shortest bench (gm, startup, comparator, cmfb, and cal for the whol
 
 ## SAR
 
-The SAR is taken through the stock OpenROAD flow on ihp-sg13g2 by `make sar-flow` (the note SAR implementation). A root clock gate enabled by en stops every clock in power-down, and the clock tree and ports are built for low leakage (the note Power-down current of the SAR). The supply bench runs the calibration on the cosimulated SAR and holds a copy of the SAR's cells in power-down beside it, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). The figures below are from `signoff sim signoff/gertune.toml sar_flow --corner typical` and `signoff sim signoff/gertune.toml supply --corner typical,fast --samples 0` on 2026-12-25, on the files of commit 99d3e99, not from a CI run. The slow corner and the mismatch samples of the supply bench were not run.
-
-| Row | Limit | Typical | Fast |
-|---|---|---|---|
-| worst setup and hold slack at the slow and fast Liberty, 5 % derate (sar_slack) | at least 0 ns | 0.11 ns | |
-| routing violations (sar_route) | 0 | 0 | |
-| power-down current, avdd, vref and dvdd (idd_off) | at most 0.5 uA | 0.033 uA | 0.462 uA |
-| of which the SAR's cells on dvdd | | 0.028 uA | 0.455 uA |
-| active supply current | at most 250 uA | 177.7 uA | 181.5 uA |
-
-The planted fault sar_lsb_decision keeps the last bit on the wrong sense of cmp. In a patched copy `make -s sar-figures` printed 188 failures, where the clean tree prints 0.
+The SAR is taken through the stock OpenROAD flow on ihp-sg13g2 by `make sar-flow` (the note SAR implementation), and the bench sar_flow runs the same flow in CI. A root clock gate enabled by en stops every clock in power-down, and the clock tree and ports are built for low leakage (the note Power-down current of the SAR). The supply bench runs the calibration on the cosimulated SAR and holds a copy of the SAR's 92 cells in power-down beside it, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). Of the 0.462 uA at fast, 0.455 uA is the leakage of the SAR's cells. The planted fault sar_lsb_decision keeps the last bit on the wrong sense of cmp, and the Icarus testbench catches it.
 
 ## Ports
 
@@ -117,7 +110,7 @@ The tools are those of the workplace's chip machine (ngspice 45, Icarus Verilog 
     make test
     make layout
 
-`make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make sar-flow` takes the SAR through the stock OpenROAD flow into build/flow and prints its worst slack and routing violations (the note SAR implementation). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. CI (.ci/run) runs `make all layout sar-test test`, where `make all` also runs the SAR's flow and writes its transistor netlist, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml, and prints signoff/pending.
+`make demo` installs the Python packages in requirements.txt, compiles the SAR, runs the calibration bench at the typical corner through `signoff sim`, which prints the code found and fc, and writes the filter response to build/demo/fc_typical.png. `make test` runs the measurement tests (`python3 -m pytest -q tests`). `make sar-flow` takes the SAR through the stock OpenROAD flow into build/flow and prints its worst slack and routing violations (the note SAR implementation). `make layout` draws the integrator into build/layout/integrator.gds with Magic and adds the resistors' EXTBlock layer with KLayout's Python ($PYTHON_EXE), and `make layout-png` redraws doc/integrator_layout.png from it. `make plots RUNS=FOLDER` redraws the datasheet's curves in doc/plots from the spec folder of a whole signoff run (build/signoff/gertune/spec by default) and from the model's records. CI (.ci/run) runs `make -j 4 all layout sar-test test`, where `make all` also runs the SAR's flow and writes its cells' netlist, then `signoff run` on signoff/gertune.toml and signoff/integrator.toml at the same time, and prints signoff/pending.
 
 The runs that stay outside CI are make targets whose results are recorded in doc/: `make crossings` and `make doubled-reset`, and `make mismatch`, whose results stand in the notes Crossings of the corners and Spread of the trimmed cutoff. `make model-codes`, `make model-drift` and `make model-yield` run the model's records, which stand in the note Records of the model.
 
@@ -126,6 +119,5 @@ The runs that stay outside CI are make targets whose results are recorded in doc
 The following parts of the specification are not built yet, and each stands in signoff/pending with its reason.
 
 - The calibration of the supply bench on the SAR's cells, which stops on a time step too small, and the SAR's own dvdd current in idd_active_ua.
-- The datasheet.
 - The layouts of every block other than the integrator. biasgen and cal_dac, which bias the drawn integrator's cm_loop bench, are schematics, so signoff holds that row open although its figure is met.
 - The project's own script for two of the kit's layout rules (LU.b and the wide-metal spacing). DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so this script is not written.

@@ -13,7 +13,7 @@ Every variant below ran `signoff sim signoff/gertune.toml supply` or a scratch c
 | supply, typical and fast | first | KLU, plain resistors as drivers | 23.0003 us (vref) and 35.0003 us (xsar.net11) |
 | supply, typical, one option each | first | KLU with itl4 = 50, pivtol = 1e-10, pivrel = 0.1 or gmin = 1e-10 | 23.0003 us in every run |
 | supply, typical | first | KLU, method = trap | 5.61 us, node vref |
-| supply, typical and fast | first | default solver | none, 28 and 27 minutes of one core |
+| supply, typical and fast | first | default solver | none, 28 and 27 minutes of one core, with codes 12 and 5 found on the cells as by the cosimulated SAR in the cal bench |
 | supply, typical and fast | 94 cells | default solver | 15.0003 us (vref) and 8.0003 us (xsar.x_069_.net4) |
 | supply, fast | 94 cells | default solver, cshunt = 1e-16 or reltol = 1e-3 | 8.0003 us |
 | SAR alone, fast, ready rising at 5.4 us | 94 cells | default solver | 8.0003 us, node clk |
