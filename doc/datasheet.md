@@ -85,7 +85,7 @@ The figures below are from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 | SAR worst slack, slow and fast Liberty, 5 % derate | | | 0.11 | | ns | at least 0 | flow |
 | SAR routing violations | | | 0 | | | 0 | flow |
 
-The common-mode error rows are judged without mismatch. In five mismatch samples the worst output common-mode error at code 0 was 0.58 to 2.21 mV, which stays listed in signoff/pending against the 1 mV of the plan's budget. Its effect on the cutoff is inside the 20-sample spread above.
+The common-mode error rows are judged without mismatch. In five mismatch samples (`signoff sim signoff/gertune.toml cmfb --corner typical --samples 5`, 2026-12-25, before the comparator's inputs were widened) the worst output common-mode error at code 0 was 0.58 to 2.21 mV against its 1 mV budget, which stays listed in signoff/pending. The cal bench's mismatch samples include this error, so its effect on the cutoff is part of the 20-sample spread above.
 
 ## Typical curves
 
@@ -118,11 +118,11 @@ A rising edge on en starts the calibration. The SAR passes en and ready (the bia
 
 A trial bit is cleared when the ramp ends above the threshold, so the SAR keeps the highest code whose ramp stays below it and truncates by up to one code step. done rises at most 40 us after en with a 1 MHz clock. The filter's output is valid once done is high. en low of any length resets the SAR asynchronously and a new rising edge starts a whole calibration again. A loss of ready after the start also restarts the search. After done the SAR's clock is gated off and the code is held as long as en stays high.
 
-The replica's ramp is G Vx T/(2 C), where G is the sum of its two cells' Gm, Vx the ladder's input tap, T two clock periods and C the replica's capacitance. The filter's cutoff follows G/C of the first integrator. The ladder's threshold Vth = 0.6 V against Vx = 0.324 V (ratio 1.850) sets the target, with the comparator's lag on the ramp (8.6 ns at typical) and half the SAR's truncation at the fast corner's code taken into the ratio.
+The replica's ramp is G Vx T/(2 C), where G is the sum of its two cells' Gm, Vx the ladder's input tap, T two clock periods and C the replica's capacitance. The filter's cutoff follows G/C of the first integrator. The ladder's threshold Vth = 0.6 V against Vx = 0.324 V (ratio 1.850) sets the target, with a comparator lag of 8.6 ns on the ramp (9.26 ns was measured at typical) and half the SAR's truncation at the fast corner's code taken into the ratio.
 
 ## Power-down
 
-With en low, biasgen, the ladder's feed switch, the CMFB amplifiers, the comparator's preamplifier and the DAC are off, and the gates of every transconductor's mirrors are clamped so that the quad loop cannot latch on. The SAR's clock gate is closed, so only its synchronisers see the clock, which may keep running. The power-down current is the sum of avdd, vref and dvdd.
+With en low, biasgen, the ladder's feed switch, the CMFB amplifiers, the comparator's preamplifier and the DAC are off, and the gates of every transconductor's mirrors are clamped so that the quad loop cannot latch on. The SAR's root clock gate is closed, so no flop sees the clock, which may keep running. The power-down current is the sum of avdd, vref and dvdd.
 
 In power-down the current is leakage alone. At the fast corner (3.6 V, 70 C) the SAR's 92 cells leak about 0.46 uA of dvdd and the analog blocks draw under 0.01 uA, so the SAR's leakage sets the figure. The supply bench counts a copy of the SAR's cells held in power-down beside the cosimulated SAR that runs the calibration, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). The active current therefore leaves out the SAR's own dvdd current while its clock runs, which the first netlist's whole clock tree put at 0.37 uA at typical.
 
