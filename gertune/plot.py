@@ -123,28 +123,27 @@ def plot_noise(args):
     save(figure, axes, args.title, args.output)
 
 
-def plot_codes(args):
-    table = read_table(args.file, ("code", "model_fc_khz", "transistor_fc_khz"))
+def model_beside_transistors(args, across, xlabel, ylabel, legend):
+    table = read_table(args.file, (across, "model_fc_khz", "transistor_fc_khz"))
     figure, axes = new_axes()
-    axes.plot(table["code"], table["model_fc_khz"], ".-", label="model")
+    axes.plot(table[across], table["model_fc_khz"], ".-", label="model")
     measured = np.isfinite(table["transistor_fc_khz"])
-    axes.plot(table["code"][measured], table["transistor_fc_khz"][measured], "o", label="transistors, .ac")
-    axes.set_xlabel("DAC code")
-    axes.set_ylabel("fc (kHz)")
-    axes.legend(fontsize=8, loc="upper left")
+    axes.plot(table[across][measured], table["transistor_fc_khz"][measured], "o", label="transistors, .ac")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=8, loc=legend)
+    return figure, axes
+
+
+def plot_codes(args):
+    figure, axes = model_beside_transistors(args, "code", "DAC code", "fc (kHz)", "upper left")
     save(figure, axes, args.title, args.output)
 
 
 def plot_drift(args):
-    table = read_table(args.file, ("temp_c", "model_fc_khz", "transistor_fc_khz"))
-    figure, axes = new_axes()
-    axes.plot(table["temp_c"], table["model_fc_khz"], ".-", label="model")
-    measured = np.isfinite(table["transistor_fc_khz"])
-    axes.plot(table["temp_c"][measured], table["transistor_fc_khz"][measured], "o", label="transistors, .ac")
+    figure, axes = model_beside_transistors(args, "temp_c", "temperature (C)",
+                                            "fc (kHz), code held from 27 C", "upper right")
     axes.axhspan(FC_WINDOW[0] / 1e3, FC_WINDOW[1] / 1e3, color="0.9", zorder=0)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("fc (kHz), code held from 27 C")
-    axes.legend(fontsize=8, loc="upper right")
     save(figure, axes, args.title, args.output)
 
 
