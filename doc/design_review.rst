@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - When en falls the quad, M4, M5, M6 and M7 form a current loop that needs no IB. With M3 off and a copy gain above 1 it latches on and draws over 30 uA.
      - Every gm_cell clamps the M4 and M5 gates to avdd and the M6 and M7 gates to vss while en is low. The supply bench holds the inputs at 1.65 V through power-down.
-     - supply bench at fast, row idd_off_analog with five mismatch samples.
+     - power_down bench at fast, row idd_off_analog_mismatch with five mismatch samples.
    * - R2
      - serious
      - The preamplifier follows the ramp with a lag of 20 to 40 ns, so the SAR keeps a G that is 1 to 2 % high, and no budget line held it.
