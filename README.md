@@ -16,7 +16,7 @@ The transconductor is the antiphase common-source cell with current feedback. Mi
 
 ## Results
 
-Every figure below is from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean clone at commit 892c340 on 2026-12-25. It ran `signoff run` on signoff/gertune.toml, which ended SIGNOFF PASS with 30 of 30 rows and 3 planted faults passed, and on signoff/integrator.toml, which ended SIGNOFF OPEN with its one row held in signoff/pending. The run took 1,801 s on 8 cores, while two supply simulations outside CI shared the machine for its first 12 minutes. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. The gertune datasheet gives every figure with its conditions and source.
+Every figure below is from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean clone at commit 892c340 on 2026-12-25. It ran `signoff run` on signoff/gertune.toml, which ended SIGNOFF PASS with 30 of 30 rows and 3 planted faults passed, and on signoff/integrator.toml, which ended SIGNOFF OPEN with its one row held in signoff/pending. The run took 1,801 s on 8 cores, while two supply simulations outside CI shared the machine for its first 12 minutes. A second run of the same commit in another clean clone, with nothing else running, took 1,762 s, exited 0 and gave identical figures. The integrator (both transconductors, the CMFB amplifier and the integrating capacitor) is simulated as its extracted layout in int1, int2 and the replica, and the other blocks as schematics with junction areas and estimated wire loads. The mismatch rows are fixed-seed samples at typical. The gertune datasheet gives every figure with its conditions and source.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
