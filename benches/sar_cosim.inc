@@ -1,16 +1,16 @@
 * calibration sar cosimulated in icarus
-.subckt sar_digital clk en ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd vss
+.subckt sar_digital clk en ecg ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd vss
 
 * inputs sliced at half of dvdd
-ainput [%vd(cmp vss) %vd(ready vss) %vd(en vss) %vd(clk vss)]
-+ [cmp_d ready_d en_d clk_d] sar_slicer
+ainput [%vd(ecg vss) %vd(cmp vss) %vd(ready vss) %vd(en vss) %vd(clk vss)]
++ [ecg_d cmp_d ready_d en_d clk_d] sar_slicer
 .model sar_slicer adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 + rise_delay=0.1n fall_delay=0.1n
 
 * the compiled model is found from the project root, which the bench runner
 * puts in place of $ROOT, and the path must be lower case because ngspice
 * lowers the case of the whole model line
-asar [cmp_d ready_d en_d clk_d]
+asar [ecg_d cmp_d ready_d en_d clk_d]
 + [done_d strobe_d reset_d code4_d code3_d code2_d code1_d code0_d] sar_model
 .model sar_model d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.1n

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ["clk", "en", "ready", "cmp", "code4", "code3", "code2", "code1", "code0",
+PORTS = ["clk", "en", "ecg", "ready", "cmp", "code4", "code3", "code2", "code1", "code0",
          "reset", "strobe", "done"]
 SUPPLIES = {"VDD": "dvdd", "VSS": "vss"}
 CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

@@ -2,10 +2,10 @@
 
 // One input and one output vector, because the simulator bridge maps ports by
 // position. In the d_cosim instance the leftmost node of a vector is its
-// most significant bit, so the nodes are listed as [cmp ready en clk] and
+// most significant bit, so the nodes are listed as [ecg cmp ready en clk] and
 // [done strobe reset code4 code3 code2 code1 code0].
 module sar_cosim (
-  input  logic [3:0] din,
+  input  logic [4:0] din,
   output logic [7:0] dout
 );
 
@@ -25,6 +25,7 @@ module sar_cosim (
   sar_cal sar (
     .clk    (din[0]),
     .en     (en),
+    .ecg    (din[4]),
     .ready  (ready),
     .cmp    (din[3]),
     .code   (dout[4:0]),

@@ -32,7 +32,7 @@ def convert(netlist=None, spef=None):
 def test_instances_in_the_kit_pin_order():
     lines, count = convert()
     assert count == 4
-    assert lines[1] == ".subckt sar_cells clk en ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd vss"
+    assert lines[1] == ".subckt sar_cells clk en ecg ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd vss"
     assert lines[2:6] == ["x_064_ en_sync_0_ en dvdd vss sg13g2_inv_1",
                           "xdone__DFF_PN0_ done en_sync_0_ dvdd vss sg13g2_buf_1",
                           "xclkload0 clkload0_Y clk dvdd vss sg13g2_inv_1",

@@ -1,6 +1,7 @@
 module sar_cal (clk,
     cmp,
     done,
+    ecg,
     en,
     ready,
     reset,
@@ -9,6 +10,7 @@ module sar_cal (clk,
  input clk;
  input cmp;
  output done;
+ input ecg;
  input en;
  input ready;
  output reset;
