@@ -3,6 +3,7 @@ cmfb loop stability by tian's probe in place, and output common-mode error
 .include circuits/replica.spice
 .include circuits/gertune_analog.spice
 .csparam dvdd={dvdd}
+.param ecg=0
 
 * supplies and reference
 vavdd avdd 0 {vdd}
@@ -12,6 +13,7 @@ xrref vrefs vref 0 rppd w=2u l=0.8u b=0
 
 * enabled, replica held in reset, trial code from the bench
 ven en 0 {dvdd}
+vecg ecg 0 dc {ecg*dvdd}
 vreset reset 0 {dvdd}
 vstrobe strobe 0 0
 vc4 code4 0 {dvdd}
@@ -36,7 +38,7 @@ ip2 0 cmo2 dc 0 ac 0
 vp3 cmo3 cmi3 dc 0 ac 0
 ip3 0 cmo3 dc 0 ac 0
 
-xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
+xchip inp inn outp outn vcm vref en ecg code4 code3 code2 code1 code0 reset strobe cmp ready
 + cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 avdd dvdd 0 gertune_analog
 
 * a plain solve can settle with the bias generator off, so its two lines are

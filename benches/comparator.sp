@@ -7,10 +7,12 @@ vvref vrefs 0 2.0
 xrref vrefs vref 0 rppd w=2u l=0.8u b=0
 ven en 0 {vdd}
 venb enb 0 0
+vecg ecg 0 0
+vecgb ecgb 0 {vdd}
 
 * bias, ladder and the nominal trial current
 xbias en enb vbp vbn ready avdd 0 biasgen
-xladder vref enb vcm ladder_xp ladder_xn thp thn avdd 0 ref_ladder
+xladder vref enb ecg ecgb vcm ladder_xp ladder_xn thp thn avdd 0 ref_ladder
 iib5 avdd ib5 1.431u
 iib6 avdd ib6 1.431u
 
@@ -31,7 +33,7 @@ vstrobeb strobeb 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 * run counter, read back from each transient
 vrun run 0 dc 0
 
-xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp vbn avdd 0 replica
+xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb ecg ecgb vbp vbn avdd 0 replica
 
 .option rshunt=1e12
 
@@ -43,6 +45,10 @@ xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp 
 .control
 set num_threads=1
 option klu
+
+* ngspice's fallback to a transient operating point in 20 ns steps, because
+* its default step stopped on a time step too small in a mismatch sample
+optran 1 1 1 20n 100u 0
 save v(xrep.rampp) v(xrep.rampn) v(cmp) v(thp) v(thn) v(run)
 
 * the ladder ratio puts the trip where the ramp meets the threshold 8.6 ns before the strobe

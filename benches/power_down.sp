@@ -4,6 +4,7 @@ power-down current of the analog blocks after a short enable
 .include circuits/replica.spice
 .include circuits/gertune_analog.spice
 .csparam dvdd={dvdd}
+.param ecg=0
 
 * supplies and reference, each through its own meter
 vavdd avdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -17,8 +18,9 @@ vclk clks 0 dc 0 pulse(0 {dvdd} 0.5u 1n 1n 499n 1u)
 xrclk clks clk 0 rppd w=1u l=3.5u b=0
 ven ens 0 dc 0 pwl(0 0 3u 0 3.001u {dvdd} 13u {dvdd} 13.001u 0)
 xren ens en 0 rppd w=1u l=3.5u b=0
+vecg ecg 0 dc {ecg*dvdd}
 
-xsar clk en ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
+xsar clk en ecg ready cmp code4 code3 code2 code1 code0 reset strobe done dvdd 0 sar_digital
 
 * inputs held at 1.65 V by the driver, which stays up when the filter is off
 vin in 0 dc 1.65 pwl(0 0 1u 1.65)
@@ -28,7 +30,7 @@ xrsn in inn 0 rppd w=1u l=3.5u b=0
 xlp outp 0 cap_cmim w=18.3u l=18.3u
 xln outn 0 cap_cmim w=18.3u l=18.3u
 
-xchip inp inn outp outn vcm vref en code4 code3 code2 code1 code0 reset strobe cmp ready
+xchip inp inn outp outn vcm vref en ecg code4 code3 code2 code1 code0 reset strobe cmp ready
 + cm1 cm1 cm2 cm2 cm3 cm3 avdd dvdd 0 gertune_analog
 
 .control

@@ -89,10 +89,12 @@ xi2n ready rb vss vss sg13_hv_nmos w=0.5u l=0.5u
 * supply check
 * rd is held low until avdd clears two pmos diodes and an nmos threshold, about
 * 2.4 to 2.7 V over the corners, because a calibration started lower on a rising
-* supply keeps a wrong code
-xsd1 sa sa avdd avdd sg13_hv_pmos w=4u l=8u
-xsd2 sb sb sa sa sg13_hv_pmos w=4u l=8u
-xsd3 sb vbn vss vss sg13_hv_nmos w=1u l=8u
+* supply keeps a wrong code. The diode chain runs at eight units (about 4 uA):
+* at one unit the operating point's gmin stepping stalled where the chain
+* releases rd, and every bench at slow fell back to a transient solve.
+xsd1 sa sa avdd avdd sg13_hv_pmos w=32u l=8u ng=8
+xsd2 sb sb sa sa sg13_hv_pmos w=32u l=8u ng=8
+xsd3 sb vbn vss vss sg13_hv_nmos w=8u l=8u ng=8
 xsd4 low sb vss vss sg13_hv_nmos w=1u l=4u
 xsd5 low vbp avdd avdd sg13_hv_pmos w=1u l=8u
 xsd6 rd low vss vss sg13_hv_nmos w=1u l=1u

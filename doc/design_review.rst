@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case and fixed in the plan. A second reading of the revised plan found three more cases (R1 to R3), which are fixed in the circuits and benches. A review of the first cut found seven more (R4 to R10). The last column names the bench or row that covers each case. A row that is still pending is listed in signoff/pending with its figure.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case and fixed in the plan. A second reading of the revised plan found three more cases (R1 to R3), which are fixed in the circuits and benches. A review of the first cut found seven more (R4 to R10), and a review of the built specification and of the plan for the ECG range thirteen more (R11 to R23). The last column names the bench or row that covers each case. A row that is still pending is listed in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -112,5 +112,70 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The comparator's trip error was judged without mismatch. With 21 samples its sigma was 0.77 %.
      - Larger preamplifier inputs and latch pair (the note Offset of the comparator).
      - comparator bench with 20 samples at typical, row comparator_offset.
+   * - R11
+     - serious
+     - signoff/integrator.toml's cm_loop bench is biased by the biasgen and cal_dac schematics, so its locked row cmfb_pm, met on the extracted integrator, is held open on their schematics.
+     - cm_loop biases the integrator from ideal sources, and the configuration lists the integrator alone.
+     - Not built yet. Pending row integrator:spec:cmfb_pm.
+   * - R12
+     - moderate
+     - The extraction of the drawn integrator holds 28 capacitor-only nets, metal that layout/integrator.tcl draws and connects to nothing.
+     - Trace each to its drawing step and remove it or join it to its net.
+     - Not built yet. Pending row integrator_floating_metal.
+   * - R13
+     - serious
+     - The sign-off took 29 min on 8 cores and 211 min of processor time. cmfb at slow ran 19.5 min on one thread, and the benches at slow reached their operating points only through ngspice's transient fallback.
+     - The supply check of biasgen runs at eight units, so gmin stepping reaches the operating point (the note Operating point by the transient fallback). Calibration transients end at done and run without the filter's integrators (the note Sign-off cost).
+     - .ci/run prints its wall and processor time. The fallbacks that are left and the time budget stand in the pending list where they are not met.
+   * - R14
+     - serious
+     - Power-down current at fast is 0.462 uA against 0.5 uA, 0.455 uA of it the SAR's cells' leakage.
+     - A header switches the SAR's dvdd off in power-down (sar_power), budget 0.05 uA.
+     - Not built yet. Pending row sar_power.
+   * - R15
+     - moderate
+     - ref_ladder's pieces are not units, so the ratio moves over corners and a drawn ladder cannot match them by symmetry.
+     - rppd units of one length and width, the taps set by counts.
+     - Not built yet. Pending row ref_ladder_units.
+   * - R16
+     - moderate
+     - cap_ratio measured the output capacitances at 1 to 2 MHz, where the replica reads 0.4 to 0.7 % lower than at the frequencies its 2 us ramp charges.
+     - cap_ratio and bank_ratio measure at the ramp's own frequencies.
+     - cap_ratio bench, row cap_ratio. bank_ratio bench, rows bank_ratio and bank_split.
+   * - R17
+     - moderate
+     - idd_active leaves out the SAR's own dvdd current while its clock runs.
+     - A short transient of the SAR's cells alone behind the header of R14.
+     - Not built yet. Pending row supply_calibration_cells.
+   * - R18
+     - moderate
+     - The pending figure of the output common-mode error with mismatch was measured before the comparator's inputs were widened.
+     - Re-measured with the current netlists.
+     - cmfb bench with five samples at typical. Pending row cm_error_mismatch holds the figure.
+   * - R19
+     - serious
+     - Bank switches of NMOS alone turn off at the top of the replica's ramp at slow, so the replica's bank drops out before the strobe.
+     - Transmission gates sized at vcm +- 0.3 V, 3.0 V, slow, 0 C, in every bank alike.
+     - bank_ratio bench at every corner, row bank_switch_rc. cal bench in the ECG range, row fc_trim_ecg.
+   * - R20
+     - serious
+     - The 100 kHz ladder ratio holds a 2.85 % allowance for the replica's lead, which the linear bank dilutes, so fc_trim_ecg would sit about 2 % high.
+     - A threshold tap of the ECG range's own on the ladder, selected by ecg.
+     - cal bench in the ECG range, rows fc_trim_ecg and fc_trim_ecg_mismatch. model bench, row model_agreement_ecg.
+   * - R21
+     - serious
+     - A bias step of IB/2 for the ECG range moves every cell off the operating point that the 100 kHz rows verify.
+     - The ECG range keeps IB and scales the capacitance alone.
+     - gm bench unchanged. cal bench in the ECG range, rows fc_trim_ecg and fc_trim_ecg_mismatch.
+   * - R22
+     - serious
+     - Switch resistance in series with the bank advances the replica's ramp and lowers the filter's w0 and Q, and no budget line held it.
+     - R Cb at most 20 ns over the replica's swing.
+     - bank_ratio bench, row bank_switch_rc. cal bench in the ECG range, row fc_trim_ecg.
+   * - R23
+     - serious
+     - With the SAR's supply gated, its outputs would float in power-down.
+     - An always-on gate holds every SAR output low while en is low, and the flops stay in reset until the switched supply is up.
+     - Not built yet. Pending row sar_power.
 
 The specification also asks for two of the kit's layout rules (LU.b and the wide-metal spacing) to be measured by a script of the project's own. DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so no script is written.

@@ -11,16 +11,34 @@ import numpy as np
 from gertune.measure import integrated_noise
 
 BOLTZMANN = 1.380649e-23
-TARGET_HZ = 100e3
 NOMINAL_CODE = 12
 CODE_BITS = 5
 
 # the ladder ratio of 1.850 was set for this lag of the comparator on the ramp
 LADDER_LAG_S = 8.6e-9
 
-TONE_HZ = 10e3
 TONE_VPP = 0.4
-NOISE_BAND_HZ = (1.0, 100e3)
+
+
+@dataclass(frozen=True)
+class Range:
+    """Target fc, integration periods a bit, test tone and noise band of one range."""
+    name: str
+    target_hz: float
+    periods: int
+    tone_hz: float
+    noise_band_hz: tuple
+
+
+RANGES = {
+    "100k": Range("100k", 100e3, 2, 10e3, (1.0, 100e3)),
+    "ecg": Range("ecg", 10e3, 20, 1e3, (1.0, 10e3)),
+}
+
+# the 100 kHz range's figures, for callers that hold no parameters
+TARGET_HZ = RANGES["100k"].target_hz
+TONE_HZ = RANGES["100k"].tone_hz
+NOISE_BAND_HZ = RANGES["100k"].noise_band_hz
 
 SCALARS = ["temperature_c", "clock_period_us", "integration_periods", "c1_ff", "c2_ff", "g1_ns",
            "g2_ns", "switch_ohm", "vth_v", "vx_v", "lag_ns", "offset_pct", "source_ohm"]
@@ -70,16 +88,22 @@ def read_parameters(path):
 
 
 def check_parameters(raw):
-    missing = [key for key in ["corner"] + SCALARS + PER_CODE + LISTS if key not in raw]
+    missing = [key for key in ["corner", "range"] + SCALARS + PER_CODE + LISTS if key not in raw]
     if missing:
         raise ModelError(f"missing key {', '.join(missing)}")
 
     params = {"corner": str(raw["corner"])}
+    if raw["range"] not in RANGES:
+        raise ModelError(f"range must be one of {', '.join(RANGES)}, got {raw['range']!r}")
+    params["range"] = raw["range"]
     for key in SCALARS:
         params[key] = _number(key, raw[key])
     for key in POSITIVE:
         if params[key] <= 0:
             raise ModelError(f"{key} must be positive, got {params[key]:g}")
+    if params["integration_periods"] != RANGES[params["range"]].periods:
+        raise ModelError(f"integration_periods is {params['integration_periods']:g}, but the {raw['range']} range "
+                         f"integrates for {RANGES[params['range']].periods}")
 
     codes = 2 ** CODE_BITS
     for key in ["ib_ua", "gm_us", "gm_delay_ns", "c3_per_v2"]:
@@ -292,6 +316,7 @@ class Model:
     def __init__(self, params, mismatch=NOMINAL):
         self.params = params
         self.mismatch = mismatch
+        self.band = RANGES[params["range"]]
         self.period = params["clock_period_us"] * 1e-6 * params["integration_periods"]
         self.comparator = Comparator(params["vth_v"] * mismatch.ladder, params["lag_ns"] * 1e-9,
                                      (params["offset_pct"] + mismatch.offset_pct) / 100)
@@ -340,7 +365,8 @@ class Model:
         start = replica.start()
         ramp_capacitance = (replica.charge(threshold) - replica.charge(start)) / (threshold - start)
         capacitance = p["replica_ff"][0] * 1e-15
-        ideal_ratio = math.sqrt(2) * 2 * math.pi * TARGET_HZ * (self.period - LADDER_LAG_S)
+        target = self.band.target_hz
+        ideal_ratio = math.sqrt(2) * 2 * math.pi * target * (self.period - LADDER_LAG_S)
         w0, q, _ = biquad(filt)
         plain = math.sqrt(filt.ga2 * filt.gb1) / (4 * math.pi * math.sqrt(filt.c1 * filt.c2))
         replica_gm = p["gm_us"][code] * 1e-6
@@ -359,17 +385,17 @@ class Model:
             "sar": replica_gm / trip,
         }
         product = math.prod(terms.values())
-        if abs(product * TARGET_HZ / fc_3db(filt) - 1) > 1e-6:
-            raise ModelError(f"the residual terms give {product * TARGET_HZ:.6g} Hz against {fc_3db(filt):.6g} Hz")
+        if abs(product * target / fc_3db(filt) - 1) > 1e-6:
+            raise ModelError(f"the residual terms give {product * target:.6g} Hz against {fc_3db(filt):.6g} Hz")
         return terms
 
     def noise(self, code):
         p = self.params
         return noise_uvrms(self.filter_at(code), p["noise_hz"], p["noise_pa_rthz"][code] * 1e-12,
-                           p["source_ohm"], p["temperature_c"])
+                           p["source_ohm"], p["temperature_c"], self.band.noise_band_hz)
 
     def hd3(self, code):
-        return hd3_dbc(self.filter_at(code), self.params["c3_per_v2"][code])
+        return hd3_dbc(self.filter_at(code), self.params["c3_per_v2"][code], freq=self.band.tone_hz)
 
     def step_pct(self, code):
         if code + 1 >= 2 ** CODE_BITS:

@@ -63,22 +63,24 @@ def plot_pair(args):
     save(figure, axes, args.title, args.output)
 
 
-def band(axes):
-    axes.axvspan(*FC_WINDOW, color="0.9", zorder=0)
+def band(axes, scale=1.0):
+    axes.axvspan(*(edge * scale for edge in FC_WINDOW), color="0.9", zorder=0)
     axes.axhline(-3.0103, color="0.5", linewidth=0.8, linestyle=":")
-    axes.set_xlim(1e3, 1e6)
+    axes.set_xlim(1e3 * scale, 1e6 * scale)
     axes.set_ylim(-50, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
 
 
 def plot_corners(args):
+    # the ecg range's runs stand in folders named after the row's at
+    suffix, scale = ("_ecg_1", 0.1) if args.ecg else ("", 1.0)
     figure, axes = new_axes()
     for corner in CORNERS:
-        freq, gain_db, fc = response(Path(args.runs) / "cal" / corner / "fc_trim_khz.txt")
+        freq, gain_db, fc = response(Path(args.runs) / "cal" / f"{corner}{suffix}" / "fc_trim_khz.txt")
         axes.semilogx(freq, gain_db, label=f"{corner}, fc = {fc / 1e3:.2f} kHz")
         print(f"{corner}: fc = {fc / 1e3:.3f} kHz")
-    band(axes)
+    band(axes, scale)
     axes.legend(fontsize=8, loc="lower left")
     save(figure, axes, args.title, args.output)
 
@@ -171,6 +173,7 @@ def main(argv=None):
 
     corners = commands.add_parser("corners", help="response after trim at the three corners")
     corners.add_argument("runs", help="spec folder of a signoff run")
+    corners.add_argument("--ecg", action="store_true", help="the runs of the ecg range")
     corners.set_defaults(draw=plot_corners)
 
     thd = commands.add_parser("thd", help="spectrum of the thd bench's output")

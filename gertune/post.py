@@ -48,6 +48,19 @@ def read_wrdata(path, widths):
     return np.array(rows).T
 
 
+def ecg_range(text):
+    """True for the ecg range, from the value of SIGNOFF_ECG (empty, 0 or 1)."""
+    if not text.strip():
+        return False
+    try:
+        level = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_ECG is {text!r}, not 0 or 1") from None
+    if level not in (0, 1):
+        raise ValueError(f"SIGNOFF_ECG is {text!r}, not 0 or 1")
+    return level == 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gertune.post",
                                      description="Figures from ngspice wrdata files.")
@@ -59,17 +72,33 @@ def main(argv=None):
     thd.add_argument("--start", type=float, required=True, help="window start in s")
     thd.add_argument("--periods", type=int, default=5)
     thd.add_argument("--harmonics", type=int, default=9)
+    thd.add_argument("--ecg-f0", type=float, help="fundamental in Hz in the ecg range")
+    thd.add_argument("--ecg-start", type=float, help="window start in s in the ecg range")
 
     noise = commands.add_parser("noise", help="integrated input noise in uVrms")
     noise.add_argument("file")
     noise.add_argument("--f1", type=float, required=True, help="band start in Hz")
     noise.add_argument("--f2", type=float, required=True, help="band stop in Hz")
+    noise.add_argument("--ecg-f2", type=float, help="band stop in Hz in the ecg range")
 
     fc = commands.add_parser("fc", help="-3 dB frequency of an ac sweep in kHz")
     fc.add_argument("file")
 
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.file)
+
+    # signoff passes a run's --at ecg=1 as SIGNOFF_ECG, and the range's own
+    # frequencies then replace those of the 100 kHz range
+    try:
+        ecg = ecg_range(os.environ.get("SIGNOFF_ECG", ""))
+        if ecg:
+            for name in {"thd": ["f0", "start"], "noise": ["f2"]}.get(args.command, []):
+                value = getattr(args, f"ecg_{name}")
+                if value is None:
+                    raise ValueError(f"an ecg-range run needs --ecg-{name.replace('_', '-')}")
+                setattr(args, name, value)
+    except ValueError as error:
+        sys.exit(f"gertune.post: {error}")
 
     try:
         if args.command == "thd":

@@ -238,3 +238,42 @@ def test_command_line_prints_the_figures(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "model_code = 12" in lines
     assert "model_fc_khz = 100" in lines
+
+
+# ecg range
+
+def ecg_parameters(params):
+    """The Butterworth case with every capacitance ten times larger, integrating for 20 periods."""
+    ecg = dict(params)
+    ecg["range"] = "ecg"
+    ecg["integration_periods"] = 20.0
+    for key in ("c1_ff", "c2_ff"):
+        ecg[key] = params[key] * 10
+    ecg["replica_ff"] = params["replica_ff"] * 10
+    return ecg
+
+
+def test_ecg_range_lands_on_the_same_code_at_10khz(params):
+    figures = Model(ecg_parameters(params)).figures()
+    assert figures["model_code"] == Model(params).figures()["model_code"]
+    assert figures["model_fc_khz"] == pytest.approx(10, rel=0.02)
+
+
+def test_ecg_range_residual_terms_hold_against_10khz(params):
+    ecg = Model(ecg_parameters(params))
+    terms = ecg.residual_terms(ecg.code())
+    assert math.prod(terms.values()) * 10e3 == pytest.approx(ecg.fc(ecg.code()), rel=1e-6)
+
+
+def test_ecg_range_with_100khz_periods_fails(params):
+    raw = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in params.items()}
+    raw["range"] = "ecg"
+    with pytest.raises(ModelError, match="integrates for 20"):
+        check_parameters(raw)
+
+
+def test_unknown_range_fails(params):
+    raw = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in params.items()}
+    raw["range"] = "50k"
+    with pytest.raises(ModelError, match="range must be one of"):
+        check_parameters(raw)

@@ -14,11 +14,14 @@ sys.path.insert(0, str(CASES))
 from make_cases import wrdata, write_cases  # noqa: E402
 
 
-def post(*args, cwd=ROOT, signoff_dir=None):
+def post(*args, cwd=ROOT, signoff_dir=None, ecg=None):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     env.pop("SIGNOFF_DIR", None)
+    env.pop("SIGNOFF_ECG", None)
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
+    if ecg is not None:
+        env["SIGNOFF_ECG"] = ecg
     return subprocess.run([sys.executable, "-m", "gertune.post", *map(str, args)],
                           cwd=cwd, env=env, capture_output=True, text=True)
 
@@ -37,10 +40,11 @@ def failure(result, message):
     assert message in result.stderr
 
 
-def distorted_sine(path):
-    time = np.cumsum(np.random.default_rng(2).uniform(0.04e-6, 0.36e-6, 3600))
-    time = np.concatenate(([0], time[time < 700e-6], [700e-6]))
-    phase = 2 * np.pi * 10e3 * time
+def distorted_sine(path, f0=10e3):
+    scale = 10e3 / f0
+    time = scale * np.cumsum(np.random.default_rng(2).uniform(0.04e-6, 0.36e-6, 3600))
+    time = np.concatenate(([0], time[time < 700e-6 * scale], [700e-6 * scale]))
+    phase = 2 * np.pi * f0 * time
     value = 0.2 * (np.sin(phase) + 10 ** -2.5 * np.sin(2 * phase) + 10 ** -2.3 * np.sin(3 * phase))
     wrdata(path, ["time", "vout"], [time, value])
     return 10 * np.log10(10 ** -5 + 10 ** -4.6)
@@ -66,6 +70,30 @@ def test_thd_without_names(tmp_path):
     (tmp_path / "bare.txt").write_text("".join(lines[1:]))
     result = post("thd", "bare.txt", "--f0", 10e3, "--start", 200e-6, signoff_dir=tmp_path)
     assert figure(result, "thd_dbc") == pytest.approx(expected, abs=0.1)
+
+
+THD_ECG = ["--f0", 10e3, "--start", 200e-6, "--periods", 5, "--ecg-f0", 1e3, "--ecg-start", 2e-3]
+
+
+@pytest.mark.parametrize("level", ["1", "1.0"])
+def test_thd_ecg_range(tmp_path, level):
+    expected = distorted_sine(tmp_path / "thd.txt", f0=1e3)
+    result = post("thd", "thd.txt", *THD_ECG, signoff_dir=tmp_path, ecg=level)
+    assert figure(result, "thd_dbc") == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("level", ["", "0", "0.0"])
+def test_thd_100k_range_with_ecg_options(tmp_path, level):
+    expected = distorted_sine(tmp_path / "thd.txt")
+    result = post("thd", "thd.txt", *THD_ECG, signoff_dir=tmp_path, ecg=level)
+    assert figure(result, "thd_dbc") == pytest.approx(expected, abs=0.1)
+
+
+def test_noise_ecg_range(tmp_path):
+    freq = np.logspace(0, 6, 61)
+    wrdata(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], [freq, np.full_like(freq, 100e-9)])
+    result = post("noise", "noise.txt", "--f1", 1, "--f2", 100e3, "--ecg-f2", 10e3, signoff_dir=tmp_path, ecg="1")
+    assert figure(result, "noise_uvrms") == pytest.approx(0.1 * np.sqrt(10e3 - 1), rel=1e-6)
 
 
 def test_fc_magnitude(tmp_path):
@@ -135,3 +163,19 @@ def test_noise_band_outside(tmp_path):
     freq = np.logspace(1, 5, 41)
     wrdata(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], [freq, np.full_like(freq, 1e-8)])
     failure(post("noise", "noise.txt", "--f1", 1, "--f2", 100e3, signoff_dir=tmp_path), "outside the data")
+
+
+@pytest.mark.parametrize("command, args, message", [
+    ("thd", ["--f0", 10e3, "--start", 200e-6], "needs --ecg-f0"),
+    ("thd", ["--f0", 10e3, "--start", 200e-6, "--ecg-f0", 1e3], "needs --ecg-start"),
+    ("noise", ["--f1", 1, "--f2", 100e3], "needs --ecg-f2"),
+])
+def test_ecg_range_without_its_frequencies(tmp_path, command, args, message):
+    distorted_sine(tmp_path / "data.txt")
+    failure(post(command, "data.txt", *args, signoff_dir=tmp_path, ecg="1"), message)
+
+
+@pytest.mark.parametrize("level", ["yes", "0.5", "2"])
+def test_ecg_level_unknown(tmp_path, level):
+    distorted_sine(tmp_path / "thd.txt")
+    failure(post("thd", "thd.txt", *THD_ECG, signoff_dir=tmp_path, ecg=level), "not 0 or 1")

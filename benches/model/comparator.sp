@@ -7,10 +7,14 @@ comparator lag and trip error on the replica's ramp, the comparator bench's meth
 vavdd avdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
+
+* range select, ecg given by the model bench
+vecg ecg 0 {ecg*vdd}
+vecgb ecgb 0 {vdd - ecg*vdd}
 xbias en enb vbp vbn ready avdd 0 biasgen
 vvref vrefs 0 2.0
 xrref vrefs vref 0 rppd w=2u l=0.8u b=0
-xladder vref enb vcm ladder_xp ladder_xn thp thn avdd 0 ref_ladder
+xladder vref enb ecg ecgb vcm ladder_xp ladder_xn thp thn avdd 0 ref_ladder
 iib5 avdd ib5 {current_16}
 iib6 avdd ib6 {current_16}
 
@@ -32,7 +36,7 @@ vstrobeb strobeb 0 pwl(0 {vdd} 2.3u {vdd} 2.301u 0)
 * run counter, read back from each transient
 vrun run 0 dc 0
 
-xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb vbp vbn avdd 0 replica
+xrep xp xn vcm thp thn reset resetb strobe strobeb cmp ib5 ib6 cm cm en enb ecg ecgb vbp vbn avdd 0 replica
 
 .option rshunt=1e12
 .nodeset v(vbn)=0.88 v(vbp)={vdd-1.04}

@@ -6,16 +6,20 @@ ladder taps, source resistance and the replica's swing in reset
 vavdd avdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
+
+* range select, ecg given by the model bench
+vecg ecg 0 {ecg*vdd}
+vecgb ecgb 0 {vdd - ecg*vdd}
 vvbp avdd vbp {vbp_drop_v}
 vvbn vbn 0 {vbn_v}
 vvref vrefs 0 2.0
 xrref vrefs vref 0 rppd w=2u l=0.8u b=0
-xladder vref enb vcm xp xn thp thn avdd 0 ref_ladder
+xladder vref enb ecg ecgb vcm xp xn thp thn avdd 0 ref_ladder
 
 * replica in reset with the current of the first trial code
 iib5 avdd ib5 {current_16}
 iib6 avdd ib6 {current_16}
-xrep xp xn vcm thp thn avdd 0 0 avdd cmp ib5 ib6 cm cm en enb vbp vbn avdd 0 replica
+xrep xp xn vcm thp thn avdd 0 0 avdd cmp ib5 ib6 cm cm en enb ecg ecgb vbp vbn avdd 0 replica
 
 * one source resistor of the benches at 1 V
 vsource rs 0 1

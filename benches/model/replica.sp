@@ -8,11 +8,15 @@ the replica's output capacitance at swings across its ramp
 vavdd avdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
+
+* range select, ecg given by the model bench
+vecg ecg 0 {ecg*vdd}
+vecgb ecgb 0 {vdd - ecg*vdd}
 vvbp avdd vbp {vbp_drop_v}
 vvbn vbn 0 {vbn_v}
 vvref vrefs 0 2.0
 xrref vrefs vref 0 rppd w=2u l=0.8u b=0
-xladder vref enb vcm xp xn thp thn avdd 0 ref_ladder
+xladder vref enb ecg ecgb vcm xp xn thp thn avdd 0 ref_ladder
 
 * each copy integrates vx with the switch open, and two resistors to a buffered
 * vcm hold its outputs at a swing; they add only to the real part of the
@@ -21,7 +25,7 @@ xladder vref enb vcm xp xn thp thn avdd 0 ref_ladder
 .subckt held xp xn vcm thp thn vbp vbn en enb avdd vss swing=0 current=1u
 iib5 avdd ib5 {current}
 iib6 avdd ib6 {current}
-xrep xp xn vcm thp thn vss avdd vss avdd cmp ib5 ib6 cm cm en enb vbp vbn avdd vss replica
+xrep xp xn vcm thp thn vss avdd vss avdd cmp ib5 ib6 cm cm en enb ecg ecgb vbp vbn avdd vss replica
 ebuffer mid vss vcm vss 1
 vhp hp mid {(swing - hold_shift_v)/2}
 vhn hn mid {(hold_shift_v - swing)/2}
@@ -40,9 +44,10 @@ xh4 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_4} current={curren
 set num_threads=1
 option klu
 set wr_singlescale
-* 10 kHz, because the ramp charges the capacitance seen at low frequency, which
-* is about 0.4 % above that at 1 MHz
-ac lin 1 10k 10k
+* 10 kHz (1 kHz in the ecg range), because the ramp charges the capacitance
+* seen at low frequency, which is about 0.4 % above that at 1 MHz
+let probe = 10k*fscale
+ac lin 1 $&probe $&probe
 let impedance_0 = v(xh0.xrep.rampp) - v(xh0.xrep.rampn)
 let impedance_1 = v(xh1.xrep.rampp) - v(xh1.xrep.rampn)
 let impedance_2 = v(xh2.xrep.rampp) - v(xh2.xrep.rampn)

@@ -66,6 +66,7 @@ def butterworth_parameters():
     return {
         "generated": "by tests/cases/make_cases.py",
         "corner": "ideal",
+        "range": "100k",
         "temperature_c": 27.0,
         "clock_period_us": 1.0,
         "integration_periods": 2,
