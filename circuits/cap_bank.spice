@@ -16,57 +16,39 @@ xpn outn ecgb platen avdd sg13_hv_pmos w=48u l=0.4u ng=6
 xhp platep ecgb vcm vss sg13_hv_nmos w=0.5u l=0.45u
 xhn platen ecgb vcm vss sg13_hv_nmos w=0.5u l=0.45u
 
-* device capacitance in series pairs
-* an integrator's own capacitance is 18 % device and wiring, which moves little
-* over the corners, against the mim's 10 %. the pairs make 15 % of the bank, so
-* the bank follows the integrator at slow and fast. each gate sits on a plate
-* and the channels share middle, near vss, which keeps them inverted over the
-* swing.
-xgp1 middle platep middle vss sg13_hv_nmos w=85u l=10u ng=9
-xgp2 middle platep middle vss sg13_hv_nmos w=85u l=10u ng=9
-xgp3 middle platep middle vss sg13_hv_nmos w=85u l=10u ng=9
-xgn1 middle platen middle vss sg13_hv_nmos w=85u l=10u ng=9
-xgn2 middle platen middle vss sg13_hv_nmos w=85u l=10u ng=9
-xgn3 middle platen middle vss sg13_hv_nmos w=85u l=10u ng=9
-
-* middle to vss in the 100 khz range
-* it floats in the ecg range, so the pairs add only the junction of middle to
-* the common-mode load
-xbleed middle ecgb vss vss sg13_hv_nmos w=0.5u l=0.45u
-
 * 4 x 8 array in two antiparallel halves
-* 25.66 um a side brings the bank with its pairs and switches to nine times
-* the second integrator's capacitance in place
-xc1 platep platen cap_cmim w=25.66u l=25.66u
-xc2 platep platen cap_cmim w=25.66u l=25.66u
-xc3 platep platen cap_cmim w=25.66u l=25.66u
-xc4 platep platen cap_cmim w=25.66u l=25.66u
-xc5 platep platen cap_cmim w=25.66u l=25.66u
-xc6 platep platen cap_cmim w=25.66u l=25.66u
-xc7 platep platen cap_cmim w=25.66u l=25.66u
-xc8 platep platen cap_cmim w=25.66u l=25.66u
-xc9 platep platen cap_cmim w=25.66u l=25.66u
-xc10 platep platen cap_cmim w=25.66u l=25.66u
-xc11 platep platen cap_cmim w=25.66u l=25.66u
-xc12 platep platen cap_cmim w=25.66u l=25.66u
-xc13 platep platen cap_cmim w=25.66u l=25.66u
-xc14 platep platen cap_cmim w=25.66u l=25.66u
-xc15 platep platen cap_cmim w=25.66u l=25.66u
-xc16 platep platen cap_cmim w=25.66u l=25.66u
-xc17 platen platep cap_cmim w=25.66u l=25.66u
-xc18 platen platep cap_cmim w=25.66u l=25.66u
-xc19 platen platep cap_cmim w=25.66u l=25.66u
-xc20 platen platep cap_cmim w=25.66u l=25.66u
-xc21 platen platep cap_cmim w=25.66u l=25.66u
-xc22 platen platep cap_cmim w=25.66u l=25.66u
-xc23 platen platep cap_cmim w=25.66u l=25.66u
-xc24 platen platep cap_cmim w=25.66u l=25.66u
-xc25 platen platep cap_cmim w=25.66u l=25.66u
-xc26 platen platep cap_cmim w=25.66u l=25.66u
-xc27 platen platep cap_cmim w=25.66u l=25.66u
-xc28 platen platep cap_cmim w=25.66u l=25.66u
-xc29 platen platep cap_cmim w=25.66u l=25.66u
-xc30 platen platep cap_cmim w=25.66u l=25.66u
-xc31 platen platep cap_cmim w=25.66u l=25.66u
-xc32 platen platep cap_cmim w=25.66u l=25.66u
+* 27.8 um a side brings the bank with its switches to nine times the second
+* integrator's capacitance in place at typical
+xc1 platep platen cap_cmim w=27.8u l=27.8u
+xc2 platep platen cap_cmim w=27.8u l=27.8u
+xc3 platep platen cap_cmim w=27.8u l=27.8u
+xc4 platep platen cap_cmim w=27.8u l=27.8u
+xc5 platep platen cap_cmim w=27.8u l=27.8u
+xc6 platep platen cap_cmim w=27.8u l=27.8u
+xc7 platep platen cap_cmim w=27.8u l=27.8u
+xc8 platep platen cap_cmim w=27.8u l=27.8u
+xc9 platep platen cap_cmim w=27.8u l=27.8u
+xc10 platep platen cap_cmim w=27.8u l=27.8u
+xc11 platep platen cap_cmim w=27.8u l=27.8u
+xc12 platep platen cap_cmim w=27.8u l=27.8u
+xc13 platep platen cap_cmim w=27.8u l=27.8u
+xc14 platep platen cap_cmim w=27.8u l=27.8u
+xc15 platep platen cap_cmim w=27.8u l=27.8u
+xc16 platep platen cap_cmim w=27.8u l=27.8u
+xc17 platen platep cap_cmim w=27.8u l=27.8u
+xc18 platen platep cap_cmim w=27.8u l=27.8u
+xc19 platen platep cap_cmim w=27.8u l=27.8u
+xc20 platen platep cap_cmim w=27.8u l=27.8u
+xc21 platen platep cap_cmim w=27.8u l=27.8u
+xc22 platen platep cap_cmim w=27.8u l=27.8u
+xc23 platen platep cap_cmim w=27.8u l=27.8u
+xc24 platen platep cap_cmim w=27.8u l=27.8u
+xc25 platen platep cap_cmim w=27.8u l=27.8u
+xc26 platen platep cap_cmim w=27.8u l=27.8u
+xc27 platen platep cap_cmim w=27.8u l=27.8u
+xc28 platen platep cap_cmim w=27.8u l=27.8u
+xc29 platen platep cap_cmim w=27.8u l=27.8u
+xc30 platen platep cap_cmim w=27.8u l=27.8u
+xc31 platen platep cap_cmim w=27.8u l=27.8u
+xc32 platen platep cap_cmim w=27.8u l=27.8u
 .ends

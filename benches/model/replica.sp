@@ -22,7 +22,7 @@ xladder vref enb ecg ecgb vcm xp xn thp thn avdd 0 ref_ladder
 * vcm hold its outputs at a swing; they add only to the real part of the
 * admittance. The comparator's input pairs move from one side to the other
 * across the ramp, so the capacitance falls with the swing.
-.subckt held xp xn vcm thp thn vbp vbn en enb avdd vss swing=0 current=1u
+.subckt held xp xn vcm thp thn vbp vbn en enb ecg ecgb avdd vss swing=0 current=1u
 iib5 avdd ib5 {current}
 iib6 avdd ib6 {current}
 xrep xp xn vcm thp thn vss avdd vss avdd cmp ib5 ib6 cm cm en enb ecg ecgb vbp vbn avdd vss replica
@@ -34,11 +34,11 @@ rrn xrep.rampn hn 2k
 itest xrep.rampn xrep.rampp dc 0 ac 1
 .nodeset v(xrep.xcmp.q)=0 v(xrep.xcmp.qb)={vdd}
 .ends
-xh0 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_0} current={current_16}
-xh1 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_1} current={current_16}
-xh2 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_2} current={current_16}
-xh3 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_3} current={current_16}
-xh4 xp xn vcm thp thn vbp vbn en enb avdd 0 held swing={swing_4} current={current_16}
+xh0 xp xn vcm thp thn vbp vbn en enb ecg ecgb avdd 0 held swing={swing_0} current={current_16}
+xh1 xp xn vcm thp thn vbp vbn en enb ecg ecgb avdd 0 held swing={swing_1} current={current_16}
+xh2 xp xn vcm thp thn vbp vbn en enb ecg ecgb avdd 0 held swing={swing_2} current={current_16}
+xh3 xp xn vcm thp thn vbp vbn en enb ecg ecgb avdd 0 held swing={swing_3} current={current_16}
+xh4 xp xn vcm thp thn vbp vbn en enb ecg ecgb avdd 0 held swing={swing_4} current={current_16}
 
 .control
 set num_threads=1

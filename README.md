@@ -1,8 +1,10 @@
 # gertune
 
-gertune is a self-tuning second-order Butterworth gm-C low-pass filter with a 100 kHz cutoff, for the demodulated channel of a wearable bioimpedance chip on IHP SG13G2. It runs from 3.0 to 3.6 V on sg13_hv devices over 0 to 70 C. A calibration at every enable trims the transconductance of every cell through one 5-bit current DAC, so that the cutoff lands within 5 % of 100 kHz at every corner.
+gertune is a self-tuning second-order Butterworth gm-C low-pass filter with a 100 kHz cutoff, for the demodulated channel of a wearable bioimpedance chip on IHP SG13G2, and a 10 kHz range for ECG selected by the input ecg. It runs from 3.0 to 3.6 V on sg13_hv devices over 0 to 70 C. A calibration at every enable trims the transconductance of every cell through one 5-bit current DAC, so that the cutoff lands within 5 % of 100 kHz at every corner.
 
 The transconductor is the antiphase common-source cell with current feedback. Mirrors feed twice the M4 current into the source node S of the input quad, so the bias current IB always flows in M3 without a stabilising amplifier. Every quad and M3 device carries a source resistor R, so Gm = Kn sqrt(2 IB/K3)/(1 + (gm + gmb) R), which brings the slope of Gm against IB to 0.5 (the note Gm-versus-IB slope of the transconductor). A replica integrator, whose two transconductors both take a fixed differential input onto a copy of the first integrator's load, is charged for two clock periods, a preamplified StrongARM comparator judges the ramp against a threshold from the same resistor ladder, and a SystemVerilog SAR searches the DAC code.
+
+In the ECG range a capacitor bank (cap_bank) of nine times each integrator's whole capacitance is switched in between the outputs of int1, int2 and the replica, 2 : 1 : 2, through transmission gates, while IB and every bias stay as in the 100 kHz range. The SAR reads ecg when a calibration starts and lets the replica integrate for 20 clock periods in place of 2, against a threshold tap of the ladder's own for the range. A change of ecg while en is high restarts the calibration: done falls within three clock cycles and rises again after a whole search in the new range (the note SAR implementation).
 
 ```
  inp/inn ──► [ int1: gm_a ─┐            ]      [ int2: gm_a ─┐            ] ──► outp/outn
@@ -83,6 +85,7 @@ The SAR is taken through the stock OpenROAD flow on ihp-sg13g2 by `make sar-flow
 | vref | input | analog | calibration reference, 2.0 V, about 5 uA |
 | clk | input | dvdd | calibration clock, 1 MHz |
 | en | input | dvdd | enable, a rising edge starts a calibration |
+| ecg | input | dvdd | range select, low for 100 kHz and high for the 10 kHz ECG range, restarts the calibration when it changes while en is high |
 | done | output | dvdd | calibration finished, code valid |
 | code[4:0] | output | dvdd | DAC code, for read-back |
 
