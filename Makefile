@@ -140,12 +140,15 @@ crossings: all layout
 doubled-reset: all layout
 	sh runs/doubled_reset.sh
 
-# the model's records outside CI, written to doc/records and build/records
+# the model's records outside CI, written to doc/records and build/records;
+# RANGE=ecg records the ECG range
+RANGE = 100k
+
 model-codes: all layout
-	PYTHONPATH=. $(PYTHON) runs/model/records.py codes
+	PYTHONPATH=. $(PYTHON) runs/model/records.py codes --range $(RANGE)
 
 model-drift: all layout
-	PYTHONPATH=. $(PYTHON) runs/model/records.py drift
+	PYTHONPATH=. $(PYTHON) runs/model/records.py drift --range $(RANGE)
 
 model-yield: all layout
-	PYTHONPATH=. $(PYTHON) runs/model/records.py yield
+	PYTHONPATH=. $(PYTHON) runs/model/records.py yield --range $(RANGE)

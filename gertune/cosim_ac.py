@@ -3,8 +3,24 @@
 Icarus runs once in an ngspice process, so the d_cosim instance is dead in any
 analysis after the transient. The .ac runs therefore go to a second deck that is
 the transient deck with the SAR instance replaced by sources on the code lines.
-Its devices come in the same order under the same seed, so both runs see the
-same mismatch sample.
+
+A transient deck can include the filter's load model in place of the filter,
+whose integrators take no part in the calibration. The .ac deck takes the
+filter back.
+
+Both decks must see one mismatch sample. The kit draws mismatch per device
+from one stream under the run's seed, in the order in which ngspice expands the
+netlist. Everything ahead of the filter (the testbench's resistors, the level
+shifters, biasgen, the DAC and the ladder) is the same in both decks, so it gets
+the same draws. The load model ends in the subcircuit filter_draws, written
+here, which takes as many draws as the filter's devices take beyond the
+model's own. The replica, which follows the filter, therefore gets the draws
+that it has in the .ac deck. Without them it would take draws that belong to
+the filter's devices in the .ac deck, and the replica and the filter would be
+correlated. The load model's devices take draws of other filter devices, which
+moves only the voltages of ib1 to ib4, whose currents the replica never sees.
+A resistor at the end of both decks draws once more, and a seeded run fails
+unless it has the same value in both.
 """
 
 import argparse
@@ -29,6 +45,17 @@ OPTRAN = "optran 1 1 1 20n 100u 0"
 TRANSIENT = re.compile(r"\s(pwl|pulse|sin|exp)\s*\([^)]*\)", re.I)
 
 CODE_BITS = 5
+
+FILTER_LOAD = "filter_load.spice"
+FILTER = "filter.spice"
+PADDING = "filter_draws"
+PROBE = "draw_probe"
+DRAWS_A_LINE = 100
+
+# draws of one instance of each kit device in the mismatch libraries, as
+# ngspice takes them: a MOS evaluates the agauss of all six branches of its
+# model subcircuit, and cap_cmim its area parameter twice
+KIT_DRAWS = {"sg13_hv_nmos": 24, "sg13_hv_pmos": 24, "rppd": 3, "cap_cmim": 2, "cparasitic": 0}
 
 
 class BenchError(Exception):
@@ -56,14 +83,37 @@ def expand_includes(lines, root):
     return out
 
 
+PARAM = re.compile(r"^\s*\.param\s+([a-z_][a-z0-9_]*)\s*=", re.I)
+
+
+def header_parameters(header):
+    """Names of the parameters that signoff's header sets, such as vdd, dvdd and those of a row's at.
+
+    A header that is not there sets none, and ngspice then fails on its include.
+    """
+    if not Path(header).exists():
+        return set()
+    return {match.group(1).lower() for match in map(PARAM.match, Path(header).read_text().splitlines()) if match}
+
+
 def netlist_lines(deck, root, folder):
-    """Title, header and cells, then the deck's own lines with includes made absolute."""
+    """Title, header and cells, then the deck's own lines with includes made absolute.
+
+    A deck's own default of a parameter that the header sets (ecg) is dropped, so
+    that a row's at reaches the run. A deck with the SAR instance also gets the
+    filter's missing draws and the draw probe.
+    """
     lines = expand_includes(deck.read_text().splitlines(), root)
+    header = os.environ["SIGNOFF_HEADER"]
+    given = header_parameters(header)
     out = [lines[0],
-           f".include {os.environ['SIGNOFF_HEADER']}",
+           f".include {header}",
            f".include {os.environ['SIGNOFF_NETLIST']}"]
     for line in lines[1:]:
         words = line.split()
+        match = PARAM.match(line)
+        if match and match.group(1).lower() in given:
+            continue
         if words and words[0].lower() == ".include" and not os.path.isabs(words[1]):
             line = f".include {root / words[1]}"
         out.append(line)
@@ -75,7 +125,113 @@ def netlist_lines(deck, root, folder):
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(root / VVP)
-    return [line.replace("$ROOT/" + VVP, "./sar_cosim.vvp") for line in out]
+    out = [line.replace("$ROOT/" + VVP, "./sar_cosim.vvp") for line in out]
+    if any(line.split()[:1] == [SAR_INSTANCE] for line in out):
+        out = with_draws(out, header)
+    return out
+
+
+def with_draws(lines, header):
+    """The deck with the filter's missing draws, where it takes the load model, and the draw probe at its end."""
+    added = []
+    if whole_filter(lines) != lines:
+        count = filter_draws(whole_filter(lines), header) - filter_draws(lines, header)
+        if count < 0:
+            raise BenchError(f"the filter's load model takes {-count} more mismatch draws than the filter")
+        added += padding(count)
+    added.append(f"r{PROBE} probe 0 r='1k*(1+agauss(0,0.1,1))'")
+
+    lowered = [line.strip().lower() for line in lines]
+    end = lowered.index(".control") if ".control" in lowered else lowered.index(".end")
+    out = lines[:end] + added + lines[end:]
+    if ".control" in lowered:
+        out[end + len(added) + 1:end + len(added) + 1] = probe_print()
+    return out
+
+
+def probe_print():
+    return [f"let {PROBE} = @r{PROBE}[resistance]", f"print {PROBE}"]
+
+
+def whole_filter(lines):
+    """The deck with the filter's load model replaced by the filter."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".include" and Path(words[1]).name == FILTER_LOAD:
+            line = f".include {Path(words[1]).with_name(FILTER)}"
+        out.append(line)
+    return out
+
+
+def joined(lines):
+    """Lines with their continuations joined, without comments and blank lines."""
+    out = []
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and out:
+            out[-1] += " " + stripped[1:]
+        else:
+            out.append(stripped)
+    return out
+
+
+def definitions(lines, folder, header, bodies):
+    """Adds the body of every subcircuit that the lines define or include to bodies; the header's kit files are left out."""
+    name = None
+    for line in joined(lines):
+        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
+        if words[0] == ".include":
+            path = Path(line.split()[1].strip("\"'"))
+            if not path.is_absolute():
+                path = folder / path
+            if path != Path(header):
+                definitions(path.read_text().splitlines(), path.parent, header, bodies)
+        elif words[0] == ".subckt":
+            name = words[1]
+            bodies[name] = []
+        elif words[0] == ".ends":
+            name = None
+        elif name:
+            bodies[name].append(words)
+    return bodies
+
+
+def filter_draws(lines, header):
+    """Mismatch draws of one instance of the subcircuit filter, without those of filter_draws."""
+    bodies = definitions(lines, Path.cwd(), header, {})
+
+    def draws(name):
+        total = 0
+        for words in bodies[name]:
+            total += sum(word.count("gauss(") for word in words)
+            if not words[0].startswith("x"):
+                continue
+            cell = [word for word in words if "=" not in word][-1]
+            if cell == PADDING:
+                continue
+            if cell in bodies:
+                total += draws(cell)
+            elif cell in KIT_DRAWS:
+                total += KIT_DRAWS[cell]
+            else:
+                raise BenchError(f"no mismatch draw count for the kit device {cell}")
+        return total
+
+    if "filter" not in bodies:
+        raise BenchError("the deck defines no subcircuit filter")
+    return draws("filter")
+
+
+def padding(count):
+    """The subcircuit filter_draws, which takes count draws in resistors that carry no current."""
+    lines = [f".subckt {PADDING} vss", "rdraws vss draws 1e12"]
+    for start in range(0, count, DRAWS_A_LINE):
+        terms = "+".join(["agauss(0,1,1)"] * min(DRAWS_A_LINE, count - start))
+        lines.append(f"rdraws{start // DRAWS_A_LINE} vss draws r='1e12+0*({terms})'")
+    return lines + [".ends"]
 
 
 def without_sar(lines):
@@ -140,8 +296,8 @@ def run_ngspice(folder, name, lines):
 
 def ac_control(runs, dvdd):
     """One .ac sweep for each code, each written to its own file."""
-    lines = [".control", "set num_threads=1", "option klu", OPTRAN, "set wr_singlescale", "save v(outp) v(outn)",
-             f"alter ven dc = {dvdd}", f"alter vreset dc = {dvdd}"]
+    lines = [".control", "set num_threads=1", *probe_print(), "option klu", OPTRAN, "set wr_singlescale",
+             "save v(outp) v(outn)", f"alter ven dc = {dvdd}", f"alter vreset dc = {dvdd}"]
     for name, code in runs:
         for bit in range(CODE_BITS):
             level = dvdd if (code >> bit) & 1 else 0.0
@@ -170,12 +326,18 @@ def parse_runs(texts, figures):
     return runs
 
 
-def ac_runs(lines, runs, folder, dvdd):
-    """fc in kHz of the filter at each code, from the transient deck with its code lines held by sources."""
+def ac_runs(lines, runs, folder, dvdd, probe=None):
+    """fc in kHz of the filter at each code, from the transient deck with its code lines held by sources.
+
+    probe is the transient's draw probe, which a seeded .ac run must repeat.
+    """
     sources = [f"vcode{bit} code{bit} 0 dc 0" for bit in range(CODE_BITS)]
     sources += ["vreset reset 0 dc 0", "vstrobe strobe 0 dc 0"]
-    ac_lines = dc_sources(without_sar(lines)) + ["", "* code lines held by sources"] + sources
-    run_ngspice(folder, "ac", ac_lines + ac_control(runs, dvdd))
+    ac_lines = dc_sources(without_sar(whole_filter(lines))) + ["", "* code lines held by sources"] + sources
+    drawn = run_ngspice(folder, "ac", ac_lines + ac_control(runs, dvdd)).get(PROBE)
+    if probe is not None and os.environ.get("SIGNOFF_SEED") and drawn != probe:
+        raise BenchError(f"the .ac deck drew another mismatch sample than the transient "
+                         f"(draw probe {drawn} against {probe}), see ac.log")
 
     figures = {}
     for name, code in runs:
@@ -193,11 +355,12 @@ def calibrate(deck, texts, root, folder, dvdd, show=None):
     write_spiceinit(folder)
     lines = netlist_lines(deck, root, folder)
     figures = run_ngspice(folder, "transient", lines)
+    probe = figures.pop(PROBE, None)
     if show:
         for name, value in figures.items():
             show(name, value, 10)
 
-    found = ac_runs(lines, parse_runs(texts, figures), folder, dvdd)
+    found = ac_runs(lines, parse_runs(texts, figures), folder, dvdd, probe)
     if show:
         for name, value in found.items():
             show(name, value, 6)

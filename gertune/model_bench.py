@@ -12,7 +12,7 @@ from gertune import blocks
 from gertune.blocks import BlockError
 from gertune.cosim_ac import (BenchError, ac_runs, calibrate, netlist_lines, print_figure, run_ngspice,
                               write_spiceinit)
-from gertune.model import CODE_BITS, Model, ModelError, read_parameters
+from gertune.model import CODE_BITS, RANGES, Model, ModelError, read_parameters
 from gertune.post import read_wrdata
 
 DECKS = Path("benches/model")
@@ -24,7 +24,8 @@ PARAMETERS = "model_parameters.json"
 HOLD_OHM = 4e3
 SWINGS_V = [0.0, 0.175, 0.35, 0.525, 0.7]
 
-# frequencies of the decks' .ac runs
+# frequencies of the decks' .ac runs in the 100 kHz range; the filter and
+# replica decks run at a tenth of them in the ecg range
 PHASE_HZ = 100e3
 FILTER_HZ = [1e3, 10e3, 100e3]
 REPLICA_HZ = 10e3
@@ -62,8 +63,22 @@ def wanted(figures, names, deck):
     return {name: figures[name] for name in names}
 
 
-def block_parameters(root, folder, show):
-    """Runs every block deck and returns the model's parameters."""
+def selected_range():
+    """The range that signoff's parameter ecg selects, 100k without it."""
+    text = os.environ.get("SIGNOFF_ECG", "0")
+    try:
+        ecg = float(text)
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_ECG is not a number: {text!r}") from error
+    if ecg not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_ECG must be 0 or 1, got {text}")
+    return RANGES["ecg" if ecg else "100k"]
+
+
+def block_parameters(root, folder, show, band):
+    """Runs every block deck in the given range and returns the model's parameters."""
+    scale = band.target_hz / RANGES["100k"].target_hz
+    selected = {"ecg": float(band.name == "ecg")}
     bias = wanted(block_run("bias", {}, root, folder), ["vbp_drop_v", "vbn_v"], "bias")
 
     block_run("dac", bias, root, folder)
@@ -72,7 +87,7 @@ def block_parameters(root, folder, show):
     currents = {f"current_{code}": copies[0][code] for code in range(2 ** CODE_BITS)}
     trial = {"current_16": currents[f"current_{TRIAL_CODE}"]}
 
-    ladder = wanted(block_run("ladder", {**bias, **trial}, root, folder),
+    ladder = wanted(block_run("ladder", {**selected, **bias, **trial}, root, folder),
                     ["ladder_ratio", "vth_v", "vx_v", "vcm_v", "reset_swing_mv", "source_ohm"], "ladder")
 
     block_run("gm", {**currents, "vcm_v": ladder["vcm_v"]}, root, folder, vectors=True)
@@ -92,8 +107,9 @@ def block_parameters(root, folder, show):
         delay.append(blocks.excess_delay(freq[0], complex(real[0], imag[0])))
         noise.append(density)
 
-    freq, *z = read_wrdata(block_run_file("filter", {**bias, **trial}, root, folder), (9,))
-    at_frequencies(freq, FILTER_HZ, "filter_z.txt")
+    scaled = {**selected, "fscale": scale}
+    freq, *z = read_wrdata(block_run_file("filter", {**scaled, **bias, **trial}, root, folder), (9,))
+    at_frequencies(freq, [value * scale for value in FILTER_HZ], "filter_z.txt")
     columns = [z[2 * k] + 1j * z[2 * k + 1] for k in range(4)]
     c1, c2, g1, g2 = blocks.integrator_loads(freq, columns)
 
@@ -101,12 +117,14 @@ def block_parameters(root, folder, show):
     replica_current = gm[TRIAL_CODE] * (1 + c3[TRIAL_CODE] * ladder["vx_v"] ** 2) * ladder["vx_v"]
     held = {"hold_shift_v": replica_current * HOLD_OHM}
     held |= {f"swing_{k}": swing for k, swing in enumerate(SWINGS_V)}
-    freq, *z = read_wrdata(block_run_file("replica", {**bias, **trial, **held}, root, folder),
+    freq, *z = read_wrdata(block_run_file("replica", {**scaled, **bias, **trial, **held}, root, folder),
                            (1 + 2 * len(SWINGS_V),))
-    at_frequencies(freq, [REPLICA_HZ], "replica_z.txt")
+    at_frequencies(freq, [REPLICA_HZ * scale], "replica_z.txt")
     replica = [blocks.capacitance(freq[0], z[2 * k][0] + 1j * z[2 * k + 1][0]) for k in range(len(SWINGS_V))]
 
-    comparator = wanted(block_run("comparator", trial, root, folder),
+    # the lag is the preamplifier's on the 100 kHz range's ramp in both ranges,
+    # because the bank would slow the deck's two-period ramp tenfold
+    comparator = wanted(block_run("comparator", {"ecg": 0.0, **trial}, root, folder),
                         ["lag_ns", "trip_error_pct"], "comparator")
 
     for name, value in {**bias, **ladder, **comparator}.items():
@@ -120,9 +138,10 @@ def block_parameters(root, folder, show):
 
     return {
         "corner": os.environ["SIGNOFF_CORNER"],
+        "range": band.name,
         "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
         "clock_period_us": 1.0,
-        "integration_periods": 2,
+        "integration_periods": band.periods,
         "ib_ua": [value * 1e6 for value in copies[0]],
         "gm_us": [value * 1e6 for value in gm],
         "gm_delay_ns": [value * 1e9 for value in delay],
@@ -145,7 +164,7 @@ def block_parameters(root, folder, show):
 
 
 def block_run_file(name, values, root, folder):
-    block_run(name, values, root, folder)
+    block_run(name, values, root, folder, vectors=True)
     return folder / f"{name}_z.txt"
 
 
@@ -172,7 +191,8 @@ def main(argv=None):
         write_spiceinit(folder)
 
         path = folder / PARAMETERS
-        path.write_text(json.dumps(block_parameters(root, folder, show), indent=1) + "\n")
+        band = selected_range()
+        path.write_text(json.dumps(block_parameters(root, folder, show, band), indent=1) + "\n")
         figures = Model(read_parameters(path)).figures()
         for name, value in figures.items():
             show(name, value)

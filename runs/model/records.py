@@ -32,6 +32,10 @@ TRANSISTOR_SIGMA_PCT = 1.058
 TRANSISTOR_SPAN_KHZ = (98.29, 102.11)
 
 
+# the range of the records, set from the command line
+ECG = False
+
+
 class RunError(Exception):
     pass
 
@@ -50,6 +54,8 @@ def simulate(config, bench, out, samples=0, at=None, defines=()):
                "-j", "2", "--out", str(out)]
     if at:
         command += ["--at", at]
+    if ECG:
+        command += ["--at", "ecg=1"]
     for define in defines:
         command += ["-D", define]
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -75,13 +81,24 @@ def figures(folder):
 
 def run_folder(out, bench, suffix="typical"):
     folder = out / "spec" / bench / suffix
+    if ECG:
+        # signoff names a run after its settings, the range's among them
+        rest = suffix.removeprefix("typical")
+        found = sorted((out / "spec" / bench).glob(f"typical*ecg_1*{rest}"))
+        folder = found[0] if len(found) == 1 else out / "spec" / bench / f"typical_ecg_1.0{rest}"
     if not folder.is_dir():
         raise RunError(f"no run folder {folder}")
     return folder
 
 
+def table_name(name):
+    return name.replace(".csv", "_ecg.csv") if ECG else name
+
+
 def write_table(name, target, header, rows):
     TABLES.mkdir(parents=True, exist_ok=True)
+    name = table_name(name)
+    target += " RANGE=ecg" if ECG else ""
     lines = [f"# written by make {target} (runs/model/records.py) on {date.today()} at {commit()}",
              ",".join(header)]
     lines += [",".join("" if value is None else str(value) for value in row) for row in rows]
@@ -90,6 +107,7 @@ def write_table(name, target, header, rows):
 
 def summary(record, lines):
     OUT.mkdir(parents=True, exist_ok=True)
+    record += "_ecg" if ECG else ""
     (OUT / f"{record}.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -253,8 +271,13 @@ RECORDS = {"codes": codes_record, "drift": drift_record, "yield": yield_record}
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 runs/model/records.py", description=__doc__)
     parser.add_argument("record", choices=RECORDS)
+    parser.add_argument("--range", choices=["100k", "ecg"], default="100k")
     args = parser.parse_args(argv)
+    global ECG
+    ECG = args.range == "ecg"
     try:
+        if ECG and args.record == "yield":
+            raise RunError("the yield record's mismatch decks are not built for the ECG range")
         RECORDS[args.record]()
     except (RunError, ModelError, KeyError, OSError) as error:
         sys.exit(f"records: {error}")
