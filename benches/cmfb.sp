@@ -50,8 +50,10 @@ xchip inp inn outp outn vcm vref en ecg code4 code3 code2 code1 code0 reset stro
 set num_threads=1
 
 * ngspice's fallback to a transient operating point runs for 100 us, because
-* its default 10 us leaves the common-mode loops unsettled at code 0
-optran 1 1 1 20n 100u 0
+* its default 10 us leaves the common-mode loops unsettled at code 0, and in
+* 10 ns steps, because 20 ns steps stopped on a time step too small at code 0
+* and fast
+optran 1 1 1 10n 100u 0
 
 * every ac solves its own operating point, which takes minutes at slow with
 * the default solver and seconds with klu
