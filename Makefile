@@ -46,7 +46,7 @@ plots:
 	$(PYTHON) -m gertune.plot thd $(RUNS)/thd/slow_ecg_1/thd.txt --f0 1e3 --start 2e-3 \
 		--output doc/plots/thd_spectrum_ecg.png \
 		--title "ECG range, output spectrum, 400 mVpp at 1 kHz, slow, 3.0 V, 0 C"
-	$(PYTHON) -m gertune.plot noise $(RUNS)/noise/slow_ecg_1_temp_70/noise.txt \
+	$(PYTHON) -m gertune.plot noise $(RUNS)/noise/slow_ecg_1_temp_70/noise.txt --f2 10e3 \
 		--output doc/plots/noise_density_ecg.png \
 		--title "ECG range, input-referred noise, slow, 3.0 V, 70 C, extracted integrator"
 	$(PYTHON) -m gertune.plot codes doc/records/model_codes.csv --output doc/plots/fc_code.png \

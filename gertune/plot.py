@@ -116,9 +116,9 @@ def plot_thd(args):
 
 def plot_noise(args):
     freq, density = read_wrdata(args.file, (2,))
-    total = integrated_noise(freq, density, 1, 100e3)
+    total = integrated_noise(freq, density, 1, args.f2)
     figure, axes = new_axes()
-    axes.loglog(freq, density * 1e9, label=f"{total * 1e6:.1f} uVrms from 1 Hz to 100 kHz")
+    axes.loglog(freq, density * 1e9, label=f"{total * 1e6:.1f} uVrms from 1 Hz to {args.f2 / 1e3:g} kHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.legend(fontsize=8, loc="upper right")
@@ -185,6 +185,7 @@ def main(argv=None):
 
     noise = commands.add_parser("noise", help="input noise density")
     noise.add_argument("file")
+    noise.add_argument("--f2", type=float, default=100e3, help="top of the band in Hz")
     noise.set_defaults(draw=plot_noise)
 
     for name, draw in (("codes", plot_codes), ("drift", plot_drift), ("yield", plot_yield)):

@@ -51,6 +51,28 @@ Every figure below is from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 
 The power-down figure at typical is printed by the same bench but not judged there. The trimmed cutoff's spread is broken down into its terms in the note Spread of the trimmed cutoff. The model and its records over the codes, over temperature and over mismatch are described in the notes Model of the trimmed filter and Records of the model.
 
+### ECG range
+
+A clean CI run at commit 609825b on 2026-12-26 (`CI=true HOME=$(mktemp -d) bash .ci/run` in a clean clone, 2,314 s of wall time and 15,330 s of processor time on 8 cores) ended SIGNOFF FAIL on signoff/gertune.toml. The rows it missed stand in signoff/pending with their figures: idd_off at fast (0.644 uA, because the SAR's cells grew to 124 with the range's logic), fc_trim_sigma (1.259 %), comparator_offset (0.649 %), bank_ratio at slow and fast, and cmfb_pm and the common-mode error at fast, whose operating point failed and which gave 59.995 deg, 0.282 mV and 0.104 mV with the fallback in 10 ns steps (`signoff sim signoff/gertune.toml cmfb --corner fast --at ecg=0`, 2026-12-26, not yet in a whole run). The planted fault sar_lsb_decision did not apply to the changed SAR in that run and was rebased after it. The 100 kHz rows that the run met kept their figures within a few tenths of a percent of the table above (fc after calibration 100.26, 100.56 and 100.56 kHz, codes 12, 22 and 5). The ECG range's rows from the same run:
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| fc after calibration (fc_trim_ecg) | 9.5 to 10.5 kHz | 10.163 kHz | 10.101 kHz | 9.880 kHz |
+| fc after calibration, 5 mismatch samples | 9.5 to 10.5 kHz | 9.825 to 10.244 kHz | | |
+| fc at the nominal code 12, untrimmed | printed | 9.961 kHz | 8.294 kHz | 12.071 kHz |
+| enable to done (cal_time_ecg) | at most 200 us | 128.5 us | 128.5 us | 127.5 us |
+| model fc after trim against the transistors | at most 3 % | 0.021 % | 0.118 % | 0.076 % |
+| THD, 400 mVpp at 1 kHz, extracted integrator | at most -40 dBc | | -70.3 dBc | |
+| input noise, 1 Hz to 10 kHz, 70 C | at most 150 uVrms | | 35.5 uVrms | |
+| active supply current | at most 250 uA | 185.8 uA | | |
+| CMFB phase margin, worst of three loops at codes 0, 16 and 31 | at least 55 deg | 61.7 deg | 63.6 deg | 59.4 deg |
+| each integrator's capacitance, ECG over 100 kHz range, against ten (bank_ratio) | within 0.5 % | 0.27 % | 1.89 % | 2.03 % |
+| 2 : 1 : 2 ratio in the ECG range (bank_split) | within 0.5 % | 0.027 % | 0.025 % | 0.030 % |
+| bank switch resistance times bank capacitance | at most 20 ns | 8.6 ns | 15.1 ns | 6.4 ns |
+| range change: done low after the ecg edge, and fc after the new search | at most 3 cycles, 9.5 to 10.5 kHz | 2.9 cycles, 10.163 kHz | | |
+
+bank_ratio is missed at slow and fast because the bank is MIM alone and follows the kit's MIM corner, while 18 % of each integrator's capacitance is device and wiring capacitance. The calibration takes the difference up, so fc_trim_ecg holds at every corner (the note ECG range capacitor bank). The planted fault replica_bank_select (ecg and ecgb swapped on the replica's second bank) is caught by bank_split. The cost of the sign-off and the benches that hold it over its budget are in the note Sign-off cost.
+
 ## Drawn integrator
 
 ![Drawn integrator](doc/integrator_layout.png)
@@ -123,4 +145,7 @@ The following parts of the specification are not built yet, and each stands in s
 
 - The calibration of the supply bench on the SAR's cells, which stops on a time step too small, and the SAR's own dvdd current in idd_active_ua.
 - The layouts of every block other than the integrator. biasgen and cal_dac, which bias the drawn integrator's cm_loop bench, are schematics, so signoff holds that row open although its figure is met.
+- The header that switches the SAR's dvdd off in power-down (sar_power) with its 0.05 uA row, and a ladder of rppd units of one length.
+- The row bank_ratio is missed at slow and fast (1.89 and 2.03 % against 0.5 %), because the bank is MIM alone. The calibration takes the difference up, and the three designs tried stand in the note ECG range capacitor bank.
+- The model's mismatch yield in the ECG range, whose mismatch decks are not built for that range. It is a record outside CI, not a row, so it is not in signoff/pending.
 - The project's own script for two of the kit's layout rules (LU.b and the wide-metal spacing). DRC is a check that signoff makes with the kit's own deck, and the project writes no copy of such a check, so this script is not written.

@@ -31,6 +31,7 @@ The two integrators and the replica are one drawn cell, integrator, which holds 
 | vref | input | analog | calibration reference, 2.0 V, 5 uA while enabled |
 | clk | input | dvdd | calibration clock, 1 MHz, may run in power-down |
 | en | input | dvdd | enable, high for operation, a rising edge starts a calibration |
+| ecg | input | dvdd | range select, low for 100 kHz and high for the 10 kHz ECG range, restarts the calibration when it changes while en is high |
 | done | output | dvdd | calibration finished, code valid and held |
 | code[4:0] | output | dvdd | DAC code found, for read-back |
 
@@ -85,7 +86,9 @@ The figures below are from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 | SAR worst slack, slow and fast Liberty, 5 % derate | | | 0.11 | | ns | at least 0 | flow |
 | SAR routing violations | | | 0 | | | 0 | flow |
 
-The common-mode error rows are judged without mismatch. In five mismatch samples (`signoff sim signoff/gertune.toml cmfb --corner typical --samples 5`, 2026-12-25, before the comparator's inputs were widened) the worst output common-mode error at code 0 was 0.58 to 2.21 mV against its 1 mV budget, which stays listed in signoff/pending. The cal bench's mismatch samples include this error, so its effect on the cutoff is part of the 20-sample spread above.
+With the ECG range built, the clean run at 609825b (2026-12-26) missed three rows of this table, each listed in signoff/pending: power-down current at fast (0.644 uA, because the SAR's cells grew from 92 to 124), the sigma of the trimmed cutoff (1.259 %) and the comparator's trip sigma (0.649 %), the last two over other mismatch samples than those above. Its CMFB margin at fast gave no value until the bench's fallback operating point was taken in 10 ns steps.
+
+The common-mode error rows are judged without mismatch. In five mismatch samples (`signoff sim signoff/gertune.toml cmfb --corner typical --samples 5 --at ecg=0`, 2026-12-26) the output common-mode error was 0.60 to 1.52 mV at code 0 and 0.73 to 1.40 mV at code 31 against its 1 mV budget, which stays listed in signoff/pending. The cal bench's mismatch samples include this error, so its effect on the cutoff is part of the 20-sample spread above.
 
 ## Typical curves
 
@@ -127,6 +130,53 @@ With en low, biasgen, the ladder's feed switch, the CMFB amplifiers, the compara
 In power-down the current is leakage alone. At the fast corner (3.6 V, 70 C) the SAR's 92 cells leak about 0.46 uA of dvdd and the analog blocks draw under 0.01 uA, so the SAR's leakage sets the figure. The supply bench counts a copy of the SAR's cells held in power-down beside the cosimulated SAR that runs the calibration, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). The active current therefore leaves out the SAR's own dvdd current while its clock runs, which the first netlist's whole clock tree put at 0.37 uA at typical.
 
 en may fall at any time, and a new rising edge of en starts a whole calibration. The power-down current is measured from 15 us after en falls.
+
+## ECG range
+
+With ecg high the filter's cutoff is 10 kHz, for ECG. Every integrator's capacitance and the replica's grow tenfold while IB, the DAC and every bias stay as in the 100 kHz range, so the cells keep the operating points, the Gm slope and the mismatch that the 100 kHz rows verify. A capacitor bank (cap_bank) of 32 MIM units of 27.8 um, nine times the second integrator's capacitance at typical, is switched between the outputs of each integrator by transmission gates, one bank on int2 and two each on int1 and the replica. Off, each plate is held at vcm by a small switch. The five banks hold 0.124 mm^2 of device area before spacing and wiring (the note ECG range capacitor bank).
+
+The SAR reads ecg when a calibration starts and integrates the replica's ramp for 20 clock periods in place of 2, so the ramp and Vx are those of the 100 kHz range. A bit takes 3 reset, 20 integrate and 1 strobe cycles, and done rises at most 126 cycles after en. The comparator's lag is 0.05 % of the longer ramp, and the linear bank dilutes the replica's lead from its gate capacitance, so the ladder gives the range a threshold of its own. Two rppd pieces of 5 um between the 100 kHz taps and the Vx taps set Vth/Vx to 1.808, against 1.850 in the 100 kHz range, and transmission gates select the pair by ecg.
+
+### Range change
+
+| Event | Cycles |
+|---|---|
+| ecg changes with en high | 0 |
+| two-flop synchroniser, then the restart edge: done low, code 10000, reset high | at most 3 |
+| settling with the trial code, then five bits in the new range | 3 + 5 x 24 in the ECG range, 3 + 5 x 6 in the 100 kHz range |
+| done high with the new range's code | at most 126 after the change in the ECG range |
+
+A change during a search restarts it the same way. A code found in one range is never used in the other, and the filter's output is not valid while done is low.
+
+### Characteristics in the ECG range
+
+The figures below are from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean clone at commit 609825b on 2026-12-26, which ended SIGNOFF FAIL on rows of the 100 kHz range and bank_ratio, each listed in signoff/pending. Min and max are over the typical, slow and fast corners unless the conditions name one, with the integrator extracted.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| cutoff after calibration | 1 MHz clock | 9.880 | 10.163 | 10.163 | kHz | 9.5 to 10.5 | S |
+| cutoff after calibration | 5 mismatch samples | 9.825 | | 10.244 | kHz | 9.5 to 10.5 | MC |
+| cutoff at code 12, before calibration | | 8.294 | 9.961 | 12.071 | kHz | | S |
+| code found | | 4 | 13 | 24 | | | S |
+| enable to done | 1 MHz clock | 127.5 | 128.5 | 128.5 | us | at most 200 | S |
+| model cutoff after calibration against the transistors | | 0.021 | 0.021 | 0.118 | % | at most 3 | M, S |
+| THD | 400 mVpp differential at 1 kHz, slow, 3.0 V, 0 C | | | -70.3 | dBc | at most -40 | S |
+| input-referred noise, 1 Hz to 10 kHz | slow, 3.0 V, 70 C, .noise | | | 35.5 | uVrms | at most 150 | S |
+| active supply current, avdd, vref and dvdd | typical, after calibration | | 185.8 | | uA | at most 250 | S |
+| CMFB phase margin, worst of int1, int2 and the replica | codes 0, 16 and 31 | 59.4 | 61.7 | 63.6 | deg | at least 55 | S |
+| each integrator's capacitance, ECG over 100 kHz range, against ten | codes 0 and 31, ramp frequencies | 0.27 | 0.27 | 2.03 | % | within 0.5 (missed at slow and fast) | S |
+| 2 : 1 : 2 ratio in the ECG range | codes 0 and 31 | 0.025 | 0.027 | 0.030 | % | within 0.5 | S |
+| bank switch path resistance times bank capacitance | vcm +- 0.3 V | 6.4 | 8.6 | 15.1 | ns | at most 20 | S |
+| done low after a change of ecg with en high | typical | | 2.9 | | cycles | at most 3 | S |
+| cutoff after a change from the 100 kHz range | typical | | 10.163 | | kHz | 9.5 to 10.5 | S |
+
+The active current of the ECG run leaves out the SAR's cells' copy, which the supply bench counts only for power-down. The model's records in the ECG range (code, drift) are in the note Records of the model.
+
+![Response after trim, ECG range](plots/response_ecg.png)
+
+![Output spectrum, ECG range](plots/thd_spectrum_ecg.png)
+
+![Input noise, ECG range](plots/noise_density_ecg.png)
 
 ## Design
 

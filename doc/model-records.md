@@ -69,3 +69,8 @@ The run of 2026-12-25 at commit b5c7e49 took 13 minutes.
 | codes found | 11 (51 samples), 12 (148), 13 (1) | |
 
 The transistor figures are those of the cal bench with 20 samples in the last CI run (row fc_trim_sigma and row fc_trim_window). The sum of squares of the terms in the note Spread of the trimmed cutoff is 1.224 %. The model's 1.315 % is 7 % above that sum and 24 % above the 20 transistor samples' 1.058 %, whose own uncertainty is about 16 %. It is also above the 1.25 % of the project's row fc_trim_sigma, which the 20 transistor samples meet.
+
+## ECG range
+
+`make model-codes RANGE=ecg` and `make model-drift RANGE=ecg` make the same records in the ECG range, in doc/records/model_codes_ecg.csv and doc/records/model_drift_ecg.csv. Both were run on 2026-12-26 on the tree of commit 2d43835 with the calibration benches' changes not yet committed, which the records' own header states. The model's SAR lands on code 13 at 10.165 kHz at typical, and the model's fc lies within 0.15 % of the transistors' at codes 0, 8, 16, 24 and 31. Trimmed at 27 C and held, the fc drifts by +1.63 % at 0 C and -2.58 % at 70 C in the model, against +1.64 % and -2.59 % in the transistors. `make model-yield RANGE=ecg` stops with an error, because the mismatch decks of runs/mismatch are not built for the ECG range, so the ECG range has no yield record.
+

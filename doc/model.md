@@ -121,3 +121,17 @@ The noise bench runs at slow and 70 C, which no CI corner of the model bench rea
 ## Outside the model
 
 The model takes the integration time as two clock periods exactly and the DAC as settled at each trial. The cal bench's transient at fast was rerun outside CI with the replica's ramp and the level-shifted reset and strobe saved. There the reset's level shifter lagged the strobe's by 1.63 ns, which shortens the ramp by 0.08 %. The ramp at the strobe also depended on the code of the trial before, against a replica fed the settled current of the same code: +0.4 % after a step down of four codes, 0.0 % after a step down of one and -0.3 % after a step up of two, as a DAC still settling would make it. Neither term is in the model.
+
+## ECG range
+
+The parameter file names its range (range = "100k" or "ecg"), and the model takes the target, the integration periods, the test tone and the noise band from it.
+
+| Range | Target | Periods a bit | Tone for HD3 | Noise band |
+|---|---|---|---|---|
+| 100k | 100 kHz | 2 | 10 kHz | 1 Hz to 100 kHz |
+| ecg | 10 kHz | 20 | 1 kHz | 1 Hz to 10 kHz |
+
+The model bench reads the range from signoff's parameter ecg (SIGNOFF_ECG). In the ECG range it runs the filter and replica decks with the banks switched in and at a tenth of their frequencies (100 Hz to 10 kHz for the filter, 1 kHz for the replica), and the ladder deck reads the ECG tap. The comparator's lag is taken from the 100 kHz range's deck in both ranges, because the lag of a first-order preamplifier on a ramp does not depend on the ramp's slope, and the deck's two-period ramp would reach a tenth of its swing with the banks in.
+
+`signoff sim signoff/gertune.toml model --corner typical,slow,fast --at ecg=1` on 2026-12-26 gave the model's code 13, 24 and 4 and fc 10.165, 10.112 and 9.873 kHz at typical, slow and fast, with the transistors' calibration at the same codes.
+
