@@ -42,7 +42,66 @@ Each bench runs as one ngspice process on one core, once for each corner of its 
 
 The 20 mismatch samples of the cal bench at typical take 86 min, more than a third of the whole. cmfb, thd and cap_ratio at slow and noise at slow and 70 C ran through the transient fallback of the operating point.
 
+## Whole sign-off after
+
+The clean CI run at 609825b on 2026-12-26 (`CI=true HOME=$(mktemp -d) bash .ci/run`, nothing else running) took 2,314 s of wall time and 15,330 s of processor time on 8 cores, which includes the build, the flow and signoff/integrator.toml, against the budget of 25 min and 180 min. It carries the ECG rows, which the run at fe2c864 did not. Each run's time below is taken as above.
+
+| Bench | Runs | Seconds at fe2c864 | Seconds at 609825b |
+|---|---|---|---|
+| bank_ratio | fast |  | 97 |
+| bank_ratio | slow |  | 183 |
+| bank_ratio | typical |  | 115 |
+| cal | fast | 248 | 130 |
+| cal | fast ECG |  | 168 |
+| cal | slow | 407 | 227 |
+| cal | slow ECG |  | 192 |
+| cal | typical | 247 | 136 |
+| cal | typical ECG |  | 171 |
+| cal | typical ECG, 5 samples |  | 1128 |
+| cal | typical, 20 samples | 5168 | 3060 |
+| cal_ramp | typical | 629 | 342 |
+| cap_ratio | fast | 37 | 39 |
+| cap_ratio | slow | 699 | 97 |
+| cap_ratio | typical | 40 | 50 |
+| cmfb | fast | 87 | 273 |
+| cmfb | fast ECG |  | 92 |
+| cmfb | slow | 1486 | 216 |
+| cmfb | slow ECG |  | 174 |
+| cmfb | typical | 156 | 147 |
+| cmfb | typical ECG |  | 132 |
+| comparator | fast | 57 | 70 |
+| comparator | slow | 82 | 81 |
+| comparator | typical | 72 | 83 |
+| comparator | typical, 20 samples | 1175 | 1359 |
+| gm | fast | 1 | 1 |
+| gm | slow | 1 | 3 |
+| gm | typical | 1 | 2 |
+| model | fast | 281 | 220 |
+| model | fast ECG |  | 256 |
+| model | slow | 486 | 354 |
+| model | slow ECG |  | 302 |
+| model | typical | 264 | 230 |
+| model | typical ECG |  | 249 |
+| noise | slow ECG at 70 C |  | 74 |
+| noise | slow at 70 C | 674 | 58 |
+| power_down | fast, 5 samples | 447 | 453 |
+| range_change | typical |  | 292 |
+| sar | typical | 0 | 0 |
+| sar_flow | typical | 92 | 96 |
+| startup | fast | 18 | 26 |
+| startup | slow | 21 | 32 |
+| startup | typical | 17 | 19 |
+| supply | fast | 889 | 1167 |
+| supply | typical | 814 | 1155 |
+| supply | typical ECG |  | 402 |
+| thd | slow | 780 | 432 |
+| thd | slow ECG |  | 287 |
+
+The calibration's 20 mismatch samples fell from 5,168 to 3,060 s, cmfb at slow from 1,486 to 216 s and cap_ratio at slow from 699 to 97 s. The sign-off is still over its processor budget. The runs that hold it over are the cal bench's mismatch samples (3,060 s in the 100 kHz range and 1,128 s in the ECG range), the comparator's 20 samples (1,359 s) and the supply bench (1,155 and 1,167 s at typical and fast, each over 10 minutes, because the SAR's cells held in power-down beside the calibration make each time point about three times as costly). No cut of the supply bench was tried beyond leaving the cells out of its ECG run.
+
 ## Benches at the three corners
+
+The runs of this section were made before the supply check of biasgen ran at eight units, so their operating points still came from the fallback and their two columns are equal. The whole run above has the change.
 
 Every time is the wall time of `signoff sim CONFIG BENCH --corner CORNER -j 1` on 2026-12-25, before the capacitor bank was placed, with other sign-off runs sharing the machine. comparator and power_down ran with `--samples 0`. noise runs at 70 C at every corner through its row.
 
@@ -83,7 +142,7 @@ The ECG rows reuse the same benches with `--at ecg=1`, which sets the deck param
 | thd | slow | 558 | thd_dbc -70.27, code 23 at 9.966 kHz, three operating points by the fallback |
 | noise | slow at 70 C | 113 | noise_uvrms 35.49, code 27 at 9.995 kHz |
 
-Both were run on 2026-12-25 with the bank placed, and their figures were taken from the written files with the ECG options of the post step, which the bench entries do not pass yet.
+Both were run on 2026-12-25 with the bank placed, and their figures were taken from the written files with the ECG options of the post step, which the bench entries now pass.
 
 ## Calibration benches
 
