@@ -28,7 +28,7 @@ xr10 b9 vss vss rppd w=1u l=105.03u b=0
 
 * ecg range threshold
 * in the ecg range the comparator's lag is 0.04 % of T and the linear bank
-* dilutes the replica's lead, so its threshold sits inward of the 100 khz
+* dilutes the replica's early ramp, so its threshold sits inward of the 100 khz
 * one. The split pieces are shortened by one end resistance in all, so the
 * 100 khz taps keep their ratio.
 xrtp tapp ecgp vss rppd w=1u l=5u b=0

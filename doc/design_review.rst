@@ -159,7 +159,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - bank_ratio bench at every corner, row bank_switch_rc. cal bench in the ECG range, row fc_trim_ecg.
    * - R20
      - serious
-     - The 100 kHz ladder ratio holds a 2.85 % allowance for the replica's lead, which the linear bank dilutes, so fc_trim_ecg would sit about 2 % high.
+     - The 100 kHz ladder ratio holds a 2.85 % allowance for the replica's ramp running ahead of the filter, which the linear bank dilutes, so fc_trim_ecg would sit about 2 % high.
      - A threshold tap of the ECG range's own on the ladder, selected by ecg.
      - cal bench in the ECG range, rows fc_trim_ecg and fc_trim_ecg_mismatch. model bench, row model_agreement_ecg.
    * - R21

@@ -135,7 +135,7 @@ en may fall at any time, and a new rising edge of en starts a whole calibration.
 
 With ecg high the filter's cutoff is 10 kHz, for ECG. Every integrator's capacitance and the replica's grow tenfold while IB, the DAC and every bias stay as in the 100 kHz range, so the cells keep the operating points, the Gm slope and the mismatch that the 100 kHz rows verify. A capacitor bank (cap_bank) of 32 MIM units of 27.8 um, nine times the second integrator's capacitance at typical, is switched between the outputs of each integrator by transmission gates, one bank on int2 and two each on int1 and the replica. Off, each plate is held at vcm by a small switch. The five banks hold 0.124 mm^2 of device area before spacing and wiring (the note ECG range capacitor bank).
 
-The SAR reads ecg when a calibration starts and integrates the replica's ramp for 20 clock periods in place of 2, so the ramp and Vx are those of the 100 kHz range. A bit takes 3 reset, 20 integrate and 1 strobe cycles, and done rises at most 126 cycles after en. The comparator's lag is 0.05 % of the longer ramp, and the linear bank dilutes the replica's lead from its gate capacitance, so the ladder gives the range a threshold of its own. Two rppd pieces of 5 um between the 100 kHz taps and the Vx taps set Vth/Vx to 1.808, against 1.850 in the 100 kHz range, and transmission gates select the pair by ecg.
+The SAR reads ecg when a calibration starts and integrates the replica's ramp for 20 clock periods in place of 2, so the ramp and Vx are those of the 100 kHz range. A bit takes 3 reset, 20 integrate and 1 strobe cycles, and done rises at most 126 cycles after en. The comparator's lag is 0.05 % of the longer ramp, and the linear bank dilutes the share of the replica's gate capacitance that runs its ramp ahead of the filter, so the ladder gives the range a threshold of its own. Two rppd pieces of 5 um between the 100 kHz taps and the Vx taps set Vth/Vx to 1.808, against 1.850 in the 100 kHz range, and transmission gates select the pair by ecg.
 
 ### Range change
 
