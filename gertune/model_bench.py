@@ -13,7 +13,7 @@ from gertune.blocks import BlockError
 from gertune.cosim_ac import (BenchError, ac_runs, calibrate, netlist_lines, print_figure, run_ngspice,
                               write_spiceinit)
 from gertune.model import CODE_BITS, RANGES, Model, ModelError, read_parameters
-from gertune.post import read_wrdata
+from gertune.post import ecg_range, read_wrdata
 
 DECKS = Path("benches/model")
 CAL_DECK = Path("benches/cal.sp")
@@ -65,14 +65,10 @@ def wanted(figures, names, deck):
 
 def selected_range():
     """The range that signoff's parameter ecg selects, 100k without it."""
-    text = os.environ.get("SIGNOFF_ECG", "0")
     try:
-        ecg = float(text)
+        return RANGES["ecg" if ecg_range(os.environ.get("SIGNOFF_ECG", "")) else "100k"]
     except ValueError as error:
-        raise BenchError(f"SIGNOFF_ECG is not a number: {text!r}") from error
-    if ecg not in (0.0, 1.0):
-        raise BenchError(f"SIGNOFF_ECG must be 0 or 1, got {text}")
-    return RANGES["ecg" if ecg else "100k"]
+        raise BenchError(str(error)) from error
 
 
 def block_parameters(root, folder, show, band):

@@ -15,6 +15,11 @@ GM = 2 * math.sqrt(2) * C2 * 2 * math.pi * 100e3
 BUTTERWORTH = Filter(GM, GM, GM, GM, 2 * C2, C2)
 
 
+def plain(params):
+    """Parameters as a file holds them, with lists in place of arrays."""
+    return {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in params.items()}
+
+
 @pytest.fixture
 def params():
     return read_parameters(CASES / "model_butterworth.json")
@@ -214,14 +219,14 @@ def test_missing_key_fails():
 
 
 def test_a_word_in_place_of_a_number_fails(params):
-    raw = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in params.items()}
+    raw = plain(params)
     raw["c1_ff"] = "8 pF"
     with pytest.raises(ModelError, match="c1_ff is not a finite number"):
         check_parameters(raw)
 
 
 def test_a_short_code_list_fails(params):
-    raw = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in params.items()}
+    raw = plain(params)
     raw["gm_us"] = raw["gm_us"][:31]
     with pytest.raises(ModelError, match="gm_us holds 31 values, expected 32"):
         check_parameters(raw)
@@ -266,14 +271,14 @@ def test_ecg_range_residual_terms_hold_against_10khz(params):
 
 
 def test_ecg_range_with_100khz_periods_fails(params):
-    raw = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in params.items()}
+    raw = plain(params)
     raw["range"] = "ecg"
     with pytest.raises(ModelError, match="integrates for 20"):
         check_parameters(raw)
 
 
 def test_unknown_range_fails(params):
-    raw = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in params.items()}
+    raw = plain(params)
     raw["range"] = "50k"
     with pytest.raises(ModelError, match="range must be one of"):
         check_parameters(raw)
