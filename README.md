@@ -24,7 +24,7 @@ Every figure below is from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 |---|---|---|---|---|
 | fc after calibration (fc_trim) | 95 to 105 kHz | 100.55 kHz | 100.83 kHz | 100.86 kHz |
 | fc after calibration, 20 mismatch samples | 95 to 105 kHz | 98.19 to 102.00 kHz | | |
-| fc after calibration, sigma over mean of 20 samples (fc_trim_sigma) | at most 1.25 % | 1.058 % | | |
+| fc after calibration, sigma over mean of 20 samples (fc_trim_sigma) | at most 1.25 % | 1.259 %, fails | | |
 | fc at the nominal code 12, untrimmed | printed | 100.55 kHz | 85.04 kHz | 119.56 kHz |
 | code found | 4 to 24 at typical | 12 | 22 | 5 |
 | enable to done (cal_time) | at most 40 us | 38.50 us | 38.50 us | 37.50 us |
@@ -32,7 +32,7 @@ Every figure below is from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 | THD, 400 mVpp at 10 kHz, extracted integrator | at most -40 dBc | | -62.5 dBc | |
 | input noise, 1 Hz to 100 kHz, 70 C | at most 150 uVrms | | 63.4 uVrms | |
 | active supply current | at most 250 uA | 177.7 uA | | |
-| power-down current, avdd, vref and dvdd, clock running (idd_off) | at most 0.5 uA | 0.033 uA | | 0.462 uA |
+| power-down current, avdd, vref and dvdd, clock running (idd_off) | at most 0.5 uA | 0.033 uA | | 0.644 uA, fails |
 | power-down current of the analog blocks, five samples after a 10 us enable | at most 0.5 uA | | | up to 0.0070 uA |
 | CMFB phase margin, worst of three loops at codes 0, 16 and 31 | at least 55 deg | 62.2 deg | 64.0 deg | 60.0 deg |
 | bias start-up to 1 % | at most 5 us | 2.20 us | 2.44 us | 2.18 us |
@@ -46,10 +46,10 @@ Every figure below is from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 | fc after a calibration on a 100 us supply ramp | 95 to 105 kHz | 100.55 kHz | | |
 | fc after a 0.5 us en glitch, and restart to done | 95 to 105 kHz, 30 to 40 us | 100.55 kHz, 38.0 us | | |
 | comparator trip error on the ramp | within 0.5 % | 0.034 % | 0.064 % | -0.005 % |
-| comparator trip sigma, 20 samples (comparator_offset) | at most 0.5 % | 0.477 % | | |
+| comparator trip sigma, 20 samples (comparator_offset) | at most 0.5 % | 0.649 %, fails | | |
 | preamplifier lag on the ramp | 6.1 to 11.1 ns | 9.26 ns | 9.83 ns | 8.52 ns |
 
-The power-down figure at typical is printed by the same bench but not judged there. The trimmed cutoff's spread is broken down into its terms in the note Spread of the trimmed cutoff. The model and its records over the codes, over temperature and over mismatch are described in the notes Model of the trimmed filter and Records of the model.
+The three figures marked as failing are those of the present design, from the clean CI run at 609825b described under ECG range, and each row stands in signoff/pending. The power-down figure at typical is printed by the same bench but not judged there, and it is that of 892c340, whose SAR had 92 cells. The trimmed cutoff's spread is broken down into its terms in the note Spread of the trimmed cutoff. The model and its records over the codes, over temperature and over mismatch are described in the notes Model of the trimmed filter and Records of the model.
 
 ### ECG range
 
@@ -93,7 +93,7 @@ Each block's shortest bench (gm, startup, comparator, cmfb, and cal for the whol
 
 ## SAR
 
-The SAR is taken through the stock OpenROAD flow on ihp-sg13g2 by `make sar-flow` (the note SAR implementation), and the bench sar_flow runs the same flow in CI. A root clock gate enabled by en stops every clock in power-down, and the clock tree and ports are built for low leakage (the note Power-down current of the SAR). The supply bench runs the calibration on the cosimulated SAR and holds a copy of the SAR's 92 cells in power-down beside it, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). Of the 0.462 uA at fast, 0.455 uA is the leakage of the SAR's cells. The planted fault sar_lsb_decision keeps the last bit on the wrong sense of cmp, and the Icarus testbench catches it.
+The SAR is taken through the stock OpenROAD flow on ihp-sg13g2 by `make sar-flow` (the note SAR implementation), and the bench sar_flow runs the same flow in CI. A root clock gate enabled by en stops every clock in power-down, and the clock tree and ports are built for low leakage (the note Power-down current of the SAR). The supply bench runs the calibration on the cosimulated SAR and holds a copy of the SAR's 124 cells in power-down beside it, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). In the clean CI run at 609825b the power-down current at fast was 0.644 uA, which fails the 0.5 uA limit, because the SAR's cells leak about 0.63 uA of dvdd while its supply is not switched off in power-down. The planted fault sar_lsb_decision keeps the last bit on the wrong sense of cmp, and the Icarus testbench catches it.
 
 ## Ports
 
@@ -110,6 +110,8 @@ The SAR is taken through the stock OpenROAD flow on ihp-sg13g2 by `make sar-flow
 | ecg | input | dvdd | range select, low for 100 kHz and high for the 10 kHz ECG range, restarts the calibration when it changes while en is high |
 | done | output | dvdd | calibration finished, code valid |
 | code[4:0] | output | dvdd | DAC code, for read-back |
+
+gertune_analog also brings out reset, strobe, cmp and ready, which join the SAR's pins of the same names, and cmo1/cmi1, cmo2/cmi2 and cmo3/cmi3, the break points of the common-mode loops of int1, int2 and the replica. Each pair must be joined at the level above, because with a pair left apart its loop is open and the filter does not work.
 
 ## Files
 

@@ -35,6 +35,8 @@ The two integrators and the replica are one drawn cell, integrator, which holds 
 | done | output | dvdd | calibration finished, code valid and held |
 | code[4:0] | output | dvdd | DAC code found, for read-back |
 
+gertune_analog also brings out reset, strobe, cmp and ready, which join the SAR's pins of the same names, and cmo1/cmi1, cmo2/cmi2 and cmo3/cmi3, the break points of the common-mode loops of int1, int2 and the replica. Each pair must be joined at the level above, because with a pair left apart its loop is open and the filter does not work.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -58,7 +60,7 @@ The figures below are from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 |---|---|---|---|---|---|---|---|
 | cutoff after calibration | 1 MHz clock | 100.55 | 100.55 | 100.86 | kHz | 95 to 105 | S |
 | cutoff after calibration | 20 mismatch samples | 98.19 | | 102.00 | kHz | 95 to 105 | MC |
-| sigma over mean of the cutoff after calibration | 20 mismatch samples | | 1.058 | | % | at most 1.25 | MC |
+| sigma over mean of the cutoff after calibration | 20 mismatch samples | | 1.259, fails | | % | at most 1.25 | MC |
 | cutoff at code 12, before calibration | | 85.04 | 100.55 | 119.56 | kHz | | S |
 | code found | | 5 | 12 | 22 | | 4 to 24 at typical | S |
 | enable to done | 1 MHz clock | 37.50 | 38.50 | 38.50 | us | at most 40 | S |
@@ -69,7 +71,7 @@ The figures below are from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 | input-referred noise, 1 Hz to 100 kHz | slow, 3.0 V, 70 C, .noise | | | 63.4 | uVrms | at most 150 | S |
 | input-referred noise, 1 Hz to 100 kHz | at each corner's own temperature | 52.8 | 57.4 | 65.1 | uVrms | | M |
 | active supply current, avdd, vref and dvdd | typical, after calibration | | 177.7 | | uA | at most 250 | S |
-| power-down current, avdd, vref and dvdd | fast, 3.6 V, 70 C, clock running | | | 0.462 | uA | at most 0.5 | S |
+| power-down current, avdd, vref and dvdd | fast, 3.6 V, 70 C, clock running | | | 0.644, fails | uA | at most 0.5 | S |
 | power-down current of the analog blocks | fast, 5 mismatch samples | | | 0.0070 | uA | at most 0.5 | MC |
 | CMFB phase margin, worst of int1, int2 and the replica | codes 0, 16 and 31 | 60.0 | 62.2 | 64.0 | deg | at least 55 | S |
 | output common-mode error | code 0 | 0.21 | 0.23 | 0.28 | mV | at most 1 | S |
@@ -79,14 +81,14 @@ The figures below are from `CI=true HOME=$(mktemp -d) bash .ci/run` in a clean c
 | Gm at code 12 | typical | | 7.26 | | uS | 6.75 to 7.45 | S |
 | capacitance of int1 and twice int2 against the replica | codes 0 and 31 | 0.17 | 0.20 | 0.24 | % | at most 0.5 | S |
 | comparator trip error on the ramp | | -0.005 | 0.034 | 0.064 | % | within 0.5 | S |
-| comparator trip sigma | 20 mismatch samples | | 0.477 | | % | at most 0.5 | MC |
+| comparator trip sigma | 20 mismatch samples | | 0.649, fails | | % | at most 0.5 | MC |
 | comparator lag on the ramp | | 8.52 | 9.26 | 9.83 | ns | 6.1 to 11.1 | S |
 | cutoff after a calibration on a 100 us supply ramp | typical | | 100.55 | | kHz | 95 to 105 | S |
 | cutoff after a 0.5 us glitch on en, and en to done after it | typical | | 100.55, 38.0 | | kHz, us | 95 to 105, 30 to 40 | S |
 | SAR worst slack, slow and fast Liberty, 5 % derate | | | 0.11 | | ns | at least 0 | flow |
 | SAR routing violations | | | 0 | | | 0 | flow |
 
-With the ECG range built, the clean run at 609825b (2026-12-26) missed three rows of this table, each listed in signoff/pending: power-down current at fast (0.644 uA, because the SAR's cells grew from 92 to 124), the sigma of the trimmed cutoff (1.259 %) and the comparator's trip sigma (0.649 %), the last two over other mismatch samples than those above. Its CMFB margin at fast gave no value until the bench's fallback operating point was taken in 10 ns steps.
+The three figures marked as failing are those of the present design, with the ECG range built, from the clean CI run at 609825b (2026-12-26), and each row is listed in signoff/pending. The section Power-down gives the cause of the power-down figure. The two sigmas are over other mismatch samples than the rest of the table, and the cause of the larger spread is not traced. In that run the CMFB margin at fast gave no value until the bench's fallback operating point was taken in 10 ns steps.
 
 The common-mode error rows are judged without mismatch. In five mismatch samples (`signoff sim signoff/gertune.toml cmfb --corner typical --samples 5 --at ecg=0`, 2026-12-26) the output common-mode error was 0.60 to 1.52 mV at code 0 and 0.73 to 1.40 mV at code 31 against its 1 mV budget, which stays listed in signoff/pending. The cal bench's mismatch samples include this error, so its effect on the cutoff is part of the 20-sample spread above.
 
@@ -127,7 +129,7 @@ The replica's ramp is G Vx T/(2 C), where G is the sum of its two cells' Gm, Vx 
 
 With en low, biasgen, the ladder's feed switch, the CMFB amplifiers, the comparator's preamplifier and the DAC are off, and the gates of every transconductor's mirrors are clamped so that the quad loop cannot latch on. The SAR's root clock gate is closed, so no flop sees the clock, which may keep running. The power-down current is the sum of avdd, vref and dvdd.
 
-In power-down the current is leakage alone. At the fast corner (3.6 V, 70 C) the SAR's 92 cells leak about 0.46 uA of dvdd and the analog blocks draw under 0.01 uA, so the SAR's leakage sets the figure. The supply bench counts a copy of the SAR's cells held in power-down beside the cosimulated SAR that runs the calibration, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). The active current therefore leaves out the SAR's own dvdd current while its clock runs, which the first netlist's whole clock tree put at 0.37 uA at typical.
+In power-down the current is leakage alone. At the fast corner (3.6 V, 70 C) the power-down current was 0.644 uA in the clean CI run at 609825b, which fails the 0.5 uA limit, because the SAR's 124 cells leak about 0.63 uA of dvdd while its supply is not switched off in power-down. The supply bench counts a copy of the SAR's cells held in power-down beside the cosimulated SAR that runs the calibration, because the chip's transient with the cells switching stops on a time step too small (the note Transient of the chip with the SAR's cells). The active current therefore leaves out the SAR's own dvdd current while its clock runs, which the first netlist's whole clock tree put at 0.37 uA at typical.
 
 en may fall at any time, and a new rising edge of en starts a whole calibration. The power-down current is measured from 15 us after en falls.
 
